@@ -1,0 +1,17 @@
+arlen-rms supply current
+.include $ROOT/circuit/arlen_rms.spice
+.include $ROOT/benches/include/arlen_drive.spice
+.param trst=1u ten=10u tdown=1
+Vdd VDD 0 {vdd}
+.tran 0.1u 2.6m 0 {0.01/fin}
+.control
+set num_threads=1
+save vdd#branch vhold#branch
+run
+
+* average over whole input periods once boost has ended
+meas tran idd_avg avg i(vdd) from=2.2m to=2.6m
+let idd_ua = -1e6*idd_avg
+echo "idd_ua = $&idd_ua"
+.endc
+.end
