@@ -1,0 +1,33 @@
+rms_sqdiv node A pole at a tenth of full scale
+.param ifbv = 1.414u
+
+* supplies and control levels
+Vdd VDD 0 {vdd}
+Ven bias_en 0 {vdd}
+Venb bias_enb 0 0
+
+* neighbours, with the V-to-I converter's output capacitance at io
+Iib ib 0 10u
+Ifb 0 ifb {ifbv}
+Vsq isq 0 0.85
+Iin 0 io dc 0 ac 1
+Cvi io 0 0.3p
+
+Xdut VDD 0 io ifb isq ib bias_en bias_enb rms_sqdiv
+
+.control
+set num_threads=1
+save v(io)
+
+* transimpedance of node A
+ac dec 50 1e3 1e8
+let z = vm(io)
+let z0 = z[0]
+let g0 = 1e6/z0
+let zp = z0/sqrt(2)
+meas ac fp when vm(io)=zp fall=1
+let fp_khz = fp/1e3
+echo "node_a_pole_khz = $&fp_khz"
+echo "node_a_g_us = $&g0"
+.endc
+.end

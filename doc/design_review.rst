@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the requirements and the plan. They worked cases by hand from the kit's model cards and ran no simulation. A second reading of the plan added the cases marked R2. Each row below gives the failing case, its severity, the fix that the design carries, and the run that covers it. A row whose covering run is not built yet says so, and its item is on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - At a 0.47 V full-scale overdrive the squarer's gate voltage V_G needs 1.75 to 2.0 V, above the supply. M1's drain, at the unity mirror's input with 57 µA, binds first at slow_cold.
+     - high
+     - Loop sized for headroom (overdrive near 0.2 V at full scale), a wide pfet_01v8_lvt unity mirror, and M1 and M4 in isolated p-wells with their bodies tied to their sources.
+     - Headroom bench of rms_sqdiv (M1 and Ib-source margins at tt and slow_cold) and the full-scale accuracy rows.
+   * - DR-2
+     - At a tenth of full scale the loop runs near an inversion coefficient of 1 to 2, so the plain square law reads 17 to 21% high.
+     - high
+     - A DC replica loop on the same Ib stack takes (17/12)·IFB, and the comparison with it cancels the law error to first order.
+     - The 10 mV (range A) and 30 mV (range B) rows at every corner, and the law bench of rms_sqdiv at 10, 30 and 100% of full scale.
+   * - DR-3
+     - The gain 2/R follows the poly sheet resistance, −11% at slow_cold and +15% at fast_hot.
+     - high
+     - rms_gref scales the output by IBIAS/I_REF, with I_REF from a bandgap across a resistor matched to the string.
+     - The every-corner accuracy rows, and the reference bench of rms_gref (I_REF·R over corners, start-up from zero).
+   * - DR-4
+     - Plain servo input pairs steer fully beyond about ±0.1 V at slow_cold, while range B needs ±0.42 V.
+     - high
+     - Both servo pairs see the input through matched res_high_po, so that they stay linear and their gain ratio is a resistor ratio.
+     - rms_err_b300m, and the swing bench of rms_vi at ±0.42 V at input common modes of 0.70 and 0.80 V.
+   * - DR-5
+     - An AC analysis runs at the operating point, where the logic has not acted, so the loops would be measured switched off.
+     - medium-high
+     - The AC benches run rms_afe with static control levels driven through kit cells, and print the bias current that they find.
+     - cmfb_pm at both ranges and every corner, and the power_up row with the logic acting.
+   * - DR-6
+     - Gating the IBIAS input diode leaves the bench current an open pin in power-down and until bias_en rises.
+     - medium
+     - The input diode of rms_bias stays connected, and only the mirrored copies are gated.
+     - power_up from reset, and the power-down bench (supply current and V(IBIAS) with EN low).
+   * - DR-7
+     - The conveyor runs class B on the error ripple, so a push and pull mismatch δ rectifies into an output error δ/(2π).
+     - medium
+     - Symmetric cascoded halves with δ at most 1.5%, measured on a block bench.
+     - The delta bench of rms_avg, rms_err_typ, and model_crest (the model is not built yet).
+   * - DR-8
+     - With Iout at 354 nA a current of 0.5 nA at C_int costs 3.5% at 10 mV.
+     - medium
+     - Output legs near 1 nA quiescent, cascoded, and boost legs open at both ends when off, for at most 70 pA at C_int.
+     - rms_err_a10m at every corner, and the offset figure of the rms_avg delta bench at 0 and 70 °C.
+   * - DR-9
+     - τ = 0.200 ms sits exactly on the 40 pF ceiling, so the 10 kHz ripple is at its limit.
+     - medium
+     - An lvt PMOS transconductor with G_o near 4.5 µS, for τ near 0.22 ms.
+     - model_ripple (the model is not built yet), and the transconductor bench of rms_avg printing τ at 10 and 100 mV.
+   * - R2-1
+     - At 10 mV on range A and 30 mV on range B, node A has only about 45 µS, and large loop devices put its pole near 280 kHz, so 100 kHz reads 6 to 11% low where no binding row looks.
+     - medium
+     - Node A's pole is budgeted above 700 kHz at a tenth of full scale.
+     - Project rows rms_err_a10m_100k and rms_err_b30m_100k at every corner, and the pole figure of the rms_sqdiv law bench.
+   * - R2-2
+     - A servo offset of a few mV puts a DC current into node A that reads 7.7% high at 10 mV, while mismatch runs only at 30 mV.
+     - medium
+     - The DC at IO is held below 0.2 µA under mismatch.
+     - Project row rms_err_mismatch_a10m, and the mismatch figure of the rms_vi Gm bench.
+   * - R2-3
+     - The replica carries a constant √2·Ib, which matches a sine but not pulses of crest factor 2.5, so such pulses read low at 10 mV. The model holds only a squarer scale and could not show it.
+     - medium
+     - The law bench of rms_sqdiv measures the pulse train at 10% and 100% of full scale. The model must take both loops' I_SA against Iin and Ib.
+     - The crest figure of the rms_sqdiv law bench. The model comparison on this pulse train is not built yet.
+   * - R2-4
+     - bias_en stopped only the mirrored branches, so the self-biased bandgap and the output transconductor, held by the charge on C_int, kept drawing current with EN low.
+     - medium
+     - bias_en stops the bandgap and its start-up in rms_gref, and pulls VC to VDD in rms_avg.
+     - Project row idd_power_down at every corner (power_down bench).
