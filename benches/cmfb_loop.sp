@@ -92,7 +92,7 @@ let cmfb_pm_deg = 180 + cmfb_ph
 echo "servo_pm_deg = $&servo_pm_deg"
 echo "servo_ugb_mhz = $&servo_ugb_mhz"
 echo "servo_gain_100k_db = $&servo_gain_100k_db"
-echo "cmfb_pm_deg = $&cmfb_pm_deg"
+echo "pm_deg = $&cmfb_pm_deg"
 echo "cmfb_ugb_mhz = $&cmfb_ugb_mhz"
 .endc
 .end
