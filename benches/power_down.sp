@@ -2,11 +2,12 @@ arlen-rms power-down
 .include $ROOT/circuit/arlen_rms.spice
 .include $ROOT/benches/include/arlen_drive.spice
 .param trst=1u ten=10u tdown=2.5m
+Vdd VDD 0 {vdd}
 
 .tran 0.1u 3.4m 0 {0.01/fin}
 .control
 set num_threads=1
-save vdd#branch IBIAS
+save i(vdd) IBIAS
 run
 
 * read the supply current well after the synchroniser has dropped bias_en

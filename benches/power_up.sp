@@ -6,7 +6,7 @@ Vdd VDD 0 pwl(0 0 10u {vdd})
 .tran 0.1u 6m 0 {0.01/fin}
 .control
 set num_threads=1
-save vhold#branch
+save i(vhold)
 run
 
 * compare the output 4 ms after the supply ramp with its final value

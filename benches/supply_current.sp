@@ -6,7 +6,7 @@ Vdd VDD 0 {vdd}
 .tran 0.1u 2.6m 0 {0.01/fin}
 .control
 set num_threads=1
-save vdd#branch vhold#branch
+save i(vdd) i(vhold)
 run
 
 * average over whole input periods once boost has ended

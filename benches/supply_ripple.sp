@@ -10,7 +10,7 @@ Vripple_low rip2 0 pulse(0 -0.01 {tripple+500n} 2n 2n 498n 1u)
 .tran 0.1u 4m 0 {0.01/fin}
 .control
 set num_threads=1
-save vhold#branch
+save i(vhold)
 run
 
 * compare the settled output before and after the disturbance starts
