@@ -1,6 +1,7 @@
 rms_gref reference current and scale
 .param ben=1
 .param iin=0.3536u
+.param vhold=0.9
 
 * supply, controls and bias
 Vdd VDD 0 {vdd}
@@ -10,7 +11,7 @@ Iib ib 0 {10u*ben}
 
 * Iout from the averager, output pin held mid-range
 Iin 0 iavg {iin}
-Vout IOUT 0 0.9
+Vout IOUT 0 {vhold}
 
 X1 VDD 0 iavg ib IOUT en enb rms_gref
 
@@ -35,6 +36,15 @@ echo "r_unit_ohm = $&r_unit"
 echo "iref_r_v = $&iref_r"
 echo "scale_err_pct_tenth = $&err_tenth"
 echo "v_iavg_tenth_v = $&v_iavg_tenth"
+
+* middle level
+alterparam iin=1.1u
+reset
+op
+let iref = 4*@m.x1.xmt3_0.msky130_fd_pr__nfet_01v8_lvt[id]
+let ideal = 1.1e-6*10e-6/iref
+let err_mid = 100*(i(vout)/ideal - 1)
+echo "scale_err_pct_mid = $&err_mid"
 
 * full scale
 alterparam iin=3.536u
