@@ -1,0 +1,53 @@
+# arlen-rms
+
+arlen-rms is a true-RMS-to-DC detector IP for the bioimpedance channel of a wearable chip, on SKY130 at 1.8 V. It turns the differential voltage at the 10 to 100 kHz excitation into a DC output current, on two ranges (100 mV rms and 300 mV rms full scale), untrimmed. The RMS value is computed implicitly by a MOS translinear squarer/divider whose divider bias is fed back from the output, so the output settles at
+
+    IOUT = Vrms · Gm / (4·√2),   Gm = 200 µS (range A) or 66.7 µS (range B)
+
+which is 3.536 µA at full scale on either range. A DC replica of the squarer cancels its 2·Ib term and its departure from the square law, and a bandgap gain reference scales the output by IBIAS/I_REF so that the poly sheet resistance drops out of the gain. The 10 µA bench current IBIAS is the only absolute reference, and its tolerance adds directly to the gain.
+
+## Block diagram
+
+```
+          +-------------+  IO   +--------------------+  ISQ  +-------------+ Iavg +-------------+
+INP -1k-->|   rms_vi    |------>|     rms_sqdiv      |------>|   rms_avg   |----->|  rms_gref   |--> IOUT
+INN -1k-->| servoed     |       | signal loop and DC |       | conveyor,   |      | bandgap and |
+          | degenerated |       | replica loop       |<------| C_int, Gm   |      | scaler      |
+          | pair, CMFB  |       |                    |  IFB  | output      |      |             |
+          +-------------+       +--------------------+       +-------------+      +-------------+
+                ^ rng_b                  ^                         ^ boost               ^
+IBIAS --> rms_bias: 10 µA copies to every block, gated by bias_en ------------------------+
+CLK, RST_N, EN, RANGE --> rms_ctrl (SystemVerilog, Icarus in ngspice) --> bias_en, rng_b, boost, READY
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Using it
+
+You need the tools of the design machine on your PATH: ngspice 45 with its d_cosim library for Icarus, Icarus Verilog, Python 3 with NumPy, and `signoff`, the project's sign-off command. Only a run of `signoff` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is on the list in signoff/pending, which is printed at the end of every CI run.
+
+Run the main bench (RMS error at the typical corner, 100 mV rms, 50 kHz, range A):
+
+    make bench
+
+Run the tests (the RMS error script's own tests, then `signoff run` on every configuration in signoff/):
+
+    make test
+
+Both commands build what they need, starting with the control logic for ngspice's d_cosim. `bash .ci/run` installs the packages as well, then runs `make test`.
+
+## Contents
+
+| Folder | Contents |
+|---|---|
+| circuit/ | One SPICE subcircuit per block, the levels rms_afe and arlen_rms, and the scripts that type out the regular arrays |
+| benches/ | Plain ngspice decks, one per bench, and the drive shared by the whole-detector benches |
+| rtl/ | rms_ctrl.sv, the control logic |
+| tools/ | rms_error.py, which computes the RMS error of a transient run |
+| tests/ | Tests of the script, their cases, and the planted faults |
+| signoff/ | The configuration, the copy of the locked limits, and the pending list |
+| doc/ | Datasheet, design notes and the design review table |
+
+The blocks are hand-written SPICE subcircuits rather than xschem schematics. This departure is listed on the pending list under the key xschem.
