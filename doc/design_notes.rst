@@ -95,3 +95,63 @@ M1 headroom short at slow_cold
 
 Node-A pole traded for area
    400 µm² loop devices put the pole at 2.5 MHz. They were enlarged to 1,156 µm² for matching, which leaves the pole at 979 kHz at worst, above the 700 kHz budget.
+
+Averager
+~~~~~~~~
+
+PMOS transconductor out of its window
+   With the transconductor referenced to VDD, the supply spread and the lvt PMOS threshold spread put VC below the push legs at slow_cold full scale (delta −2.8%) and into the pull legs at fast_hot and a tenth of full scale (offset −143 pA). The transconductor is now an nfet_01v8_lvt in an isolated p-well, degenerated to VSS, and each conveyor half goes through a cascoded 1:1 inverting mirror. VC now runs from 0.35 to 1.33 V. With EN low, VC is pulled to VSS, which turns this transconductor off.
+
+PMOS input cascodes in triode at fast_hot
+   At 5 nA the lvt PMOS has only about 0.2 V of VSG, so the input cascodes fell into triode, for a 7% pull-ratio error and 750 pA of offset. The units are W = 1, L = 4 with W = 40, L = 4 cascodes.
+
+Units near triode at the full-scale peak
+   At slow_cold the PMOS units kept 50 mV, for a 2% push and pull difference. The cascodes were widened.
+
+Narrow-width error in the boost legs
+   One W = 7 boost device carried 70 nA where seven W = 1 units carry 42 nA, for −50 nA of offset during boost. The boost legs are seven separate unit instances.
+
+Boost switch leakage
+   Gate switches of L = 0.15 leaked 0.28 nA into the mirror gate at fast_hot (−284 pA of offset). The legs are switched at their sources and at VC, and the power-down devices are L = 2.
+
+Power-down current of 12 µA
+   A source-tied well diode was forward biased in power-down. The divider switch moved to the top, and the string is pulled low.
+
+Conveyor input level spread
+   A VGS plus VSG string put isq anywhere from 0.65 to 0.98 V. An 8/17·VDD divider sets it, with its quiescent current returned by a matched sink.
+
+Time constant below 0.2 ms
+   With 90 µm degeneration segments G_o was 5.1 µS at full scale and τ 0.189 ms at tt, which would put the 10 kHz ripple above 2% of reading. The segments are now 105 µm, for 4.4 µS and 0.217 ms (benches/rms_avg_gm.sp). At fast_hot τ is still 0.179 ms. Segments of 118 µm reach 0.2 ms there but drive VC to the rail at slow_cold full scale, so the row stays open.
+
+Gain reference
+~~~~~~~~~~~~~~
+
+Net name shared with the output pin
+   ngspice ignores case, so a net called iout inside a block is the pin IOUT. The first run shorted the scaler and gave 52 µA of I_REF, and at the top level it put the averager's output straight onto the pin (−17% reading). The averager's output net is iavg everywhere.
+
+Start-up stuck on
+   A VDD-gated L = 20 pull-down sank 4.5 µA, more than the sense current, so the kick never released. An lvt pull-down of about 30 nA biased from the bandgap replaces it.
+
+Amplifier offset
+   A PMOS-input amplifier with a weak-inversion NMOS load had about 20 mV of systematic offset against 54 mV of ΔVBE. The amplifier has an NMOS input pair and a PMOS load sized to sit at the gbg level.
+
+Scaler servo oscillation
+   The scaler's servo crossed over near 80 MHz against a 5 MHz pole, and oscillated in the start-up transient only. A 2.5 pF MIM capacitor at its output set the dominant pole.
+
+Scaler error of +2.3% and −1.7% at tt
+   The translinear diode and its opposite device moved their VDS in opposite directions over the 10:1 range, and the uncascoded output mirror had DIBL. The diode is now cascoded from the same bias as its opposite device, the output mirror has a low-voltage cascode whose bias follows IOUT, and the IBIAS copy has longer cascodes. The error is now within +0.45% at tt and +1.8% at the corners, with IOUT held anywhere from 0.4 to 1.2 V (benches/rms_gref_ref.sp).
+
+Cascodes out of saturation
+   The first cascoded diode left its cascode at 5 mV because the cascode bias was too high, and the error at a tenth grew to +3.1%. The bias device was shortened to L = 1.5.
+
+Peaking in the scaler
+   Wide, long cascodes put a large gate load on the cascoded diode's inner node, for 1.8 dB of peaking in IOUT/Iavg. Smaller cascodes (W = 20, L = 2 and W = 64, L = 2) removed it.
+
+Power-down leaks of 0.14 µA at tt and 23 µA at fast_hot
+   A floating node let the cascode bias branch conduct, and the averager's current had no path once the diode's cascode was off. Both nodes are now pulled down with EN low.
+
+Whole detector
+~~~~~~~~~~~~~~
+
+Reading 17% low at the first run
+   The averager's output net was named iout in rms_afe, which ngspice takes as the pin IOUT, so the output bypassed the gain reference. The net is iavg.
