@@ -12,7 +12,7 @@ XMsrcnc vbnc ib VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=2 ad=0.87 as=0.87 pd=6
 XMsrcref vref ib VDD VDD sky130_fd_pr__pfet_01v8_lvt W=3 L=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 2.5 uA into the reference resistor
 
 * nmos and cascode bias
-XMdiode vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 W=7.8 L=2 ad=2.26 as=2.26 pd=16.18 ps=16.18 $ 1/6.15 of a tail, whose drain sits 0.45 V lower
+XMdiode vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 W=15.6 L=4 ad=4.524 as=4.524 pd=31.78 ps=31.78 $ 1/6.15 of a tail, whose drain sits 0.45 V lower
 XMcasn vbnc vbnc VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode, gate near VT + 2 Vov
 XMsinkp vbpc vbn VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 2.5 uA out of the pmos cascode bias
 XMcasp vbpc vbpc VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode, gate near VDD - VT - 2 Vov
@@ -46,6 +46,29 @@ Xcmb o1b q VSS sky130_fd_pr__res_high_po w=1.41 l=2168 $ 500 kOhm, diode for com
 Cw_o1a o1a VSS 10f $ wire load estimate
 Cw_o1b o1b VSS 10f $ wire load estimate
 
+* offset servo on the first stage
+* The servo error X - Y is integrated on Cint and fed back as a differential current into o1a and o1b.
+* It senses the loop error, not the signal, so the band above a few kHz is left alone.
+Xflt1 x xf VSS sky130_fd_pr__res_high_po w=0.35 l=2500 $ 2.3 MOhm keeps the aux gate load off the divider
+Xflt2 y yf VSS sky130_fd_pr__res_high_po w=0.35 l=2500 $ matched to the other side
+XMauxt ta vbn VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=8 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ about 80 nA, sets the integrator slew
+XMax1 da xf ta VSS sky130_fd_pr__nfet_01v8 W=100 L=20 ad=29 as=29 pd=200.6 ps=200.6 $ 2000 um2 of the best-matched device, its offset is the residue
+XMax2 vint yf ta VSS sky130_fd_pr__nfet_01v8 W=100 L=20 ad=29 as=29 pd=200.6 ps=200.6 $ 2000 um2 of the best-matched device, its offset is the residue
+XMal1 da da ra VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 800 um2 and degenerated, so its offset share is small
+XMal2 vint da rb VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=20 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 800 um2 and degenerated, so its offset share is small
+Xdeg1 VDD ra VSS sky130_fd_pr__res_high_po w=0.35 l=10000 $ 9 MOhm, 0.35 V drop cuts the load gm tenfold
+Xdeg2 VDD rb VSS sky130_fd_pr__res_high_po w=0.35 l=10000 $ matched to the other side
+Xcint vint VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF puts the offset loop near 1 kHz
+XMclr vint bias_en da VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ties Cint to its reference while off, so power-up starts near balance
+XMct tc ib VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.2 L=2 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 1 uA correction range, about 12 mV at the servo input
+XMc1 o1a vint tc tc sky130_fd_pr__pfet_01v8_lvt W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, so its source stays below the tail's headroom
+XMc2 o1b da tc tc sky130_fd_pr__pfet_01v8_lvt W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, so its source stays below the tail's headroom
+XMcpa o1a vbn VSS VSS sky130_fd_pr__nfet_01v8 W=3.12 L=8 ad=0.9048 as=0.9048 pd=6.82 ps=6.82 $ takes back the correction tail's share, keeps the CMFB centred
+XMcpb o1b vbn VSS VSS sky130_fd_pr__nfet_01v8 W=3.12 L=8 ad=0.9048 as=0.9048 pd=6.82 ps=6.82 $ takes back the correction tail's share, keeps the CMFB centred
+Cw_vint vint VSS 10f $ wire load estimate
+Cw_xf xf VSS 10f $ wire load estimate
+Cw_yf yf VSS 10f $ wire load estimate
+
 * servo second stage and compensation
 XMcs2a g2 o1a VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5/3 of a load, same length so the CMFB keeps its range
 XMcs2b g1 o1b VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=3 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5/3 of a load, same length so the CMFB keeps its range
@@ -74,8 +97,8 @@ XM1 d1 g1m s1 s1 sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 p
 XM2 d2 g2m s2 s2 sky130_fd_pr__nfet_01v8_lvt W=20 L=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide for follower gain at 30 uA
 XMcas1 s1 vbnc n1 VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ keeps the tail out of the string
 XMcas2 s2 vbnc n2 VSS sky130_fd_pr__nfet_01v8 W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ keeps the tail out of the string
-XMtl1 n1 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=48 L=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 30 uA clears the 28 uA crest peak, wide for a low Vdsat
-XMtl2 n2 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=48 L=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 30 uA clears the 28 uA crest peak, wide for a low Vdsat
+XMtl1 n1 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=96 L=4 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ 30 uA clears the 28 uA crest peak, 384 um2, longer costs range-B linearity at fast_hot
+XMtl2 n2 vbn VSS VSS sky130_fd_pr__nfet_01v8 W=96 L=4 ad=27.84 as=27.84 pd=192.6 ps=192.6 $ 30 uA clears the 28 uA crest peak, 384 um2, longer costs range-B linearity at fast_hot
 Cw_s1 s1 VSS 20f $ wire load estimate
 Cw_s2 s2 VSS 20f $ wire load estimate
 
@@ -90,21 +113,21 @@ Xro2 mb s2 VSS sky130_fd_pr__res_high_po w=1.41 l=20.52 $ outer half of range A,
 XMrng ma rng_bb mb VSS sky130_fd_pr__nfet_01v8_lvt W=26 L=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58 $ 30 Ohm at slow_cold, at the string centre
 
 * cascoded diode loads
-XMp1 e1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=48 L=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ low Vov keeps the pair drain up at slow_cold
+XMp1 e1 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=192 L=8 ad=55.68 as=55.68 pd=384.6 ps=384.6 $ low Vov keeps the pair drain up, 1536 um2 for matching
 XMp1c d1 vbpc e1 VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches the copy's drain voltage
-XMp2 e2 d2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=48 L=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ low Vov keeps the pair drain up at slow_cold
+XMp2 e2 d2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=192 L=8 ad=55.68 as=55.68 pd=384.6 ps=384.6 $ low Vov keeps the pair drain up, 1536 um2 for matching
 XMp2c d2 vbpc e2 VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ matches the copy's drain voltage
 Cw_d1 d1 VSS 15f $ wire load estimate
 Cw_d2 d2 VSS 15f $ wire load estimate
 
 * output mirrors
-XMp1o e3 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=48 L=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ unity copy of I1
+XMp1o e3 d1 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=192 L=8 ad=55.68 as=55.68 pd=384.6 ps=384.6 $ unity copy of I1, 1536 um2 for matching
 XMp1oc f1 vbpc e3 VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same as the load cascode
-XMn3 h3 f1 VSS VSS sky130_fd_pr__nfet_01v8 W=48 L=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ same as a tail
+XMn3 h3 f1 VSS VSS sky130_fd_pr__nfet_01v8 W=192 L=8 ad=55.68 as=55.68 pd=384.6 ps=384.6 $ same as a tail
 XMn3c f1 vbnc h3 VSS sky130_fd_pr__nfet_01v8 W=48 L=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ wide, so the mirror keeps 50 mV over Vdsat
-XMn4 h4 f1 VSS VSS sky130_fd_pr__nfet_01v8 W=48 L=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ unity copy of I1
+XMn4 h4 f1 VSS VSS sky130_fd_pr__nfet_01v8 W=192 L=8 ad=55.68 as=55.68 pd=384.6 ps=384.6 $ unity copy of I1, 1536 um2 for matching
 XMn4c IO vbnc h4 VSS sky130_fd_pr__nfet_01v8 W=48 L=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ same as the diode cascode
-XMp2o e4 d2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=48 L=2 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ unity copy of I2
+XMp2o e4 d2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=192 L=8 ad=55.68 as=55.68 pd=384.6 ps=384.6 $ unity copy of I2, 1536 um2 for matching
 XMp2oc IO vbpc e4 VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same as the load cascode
 Cw_f1 f1 VSS 15f $ wire load estimate
 Cw_io IO VSS 20f $ wire load estimate
