@@ -75,6 +75,24 @@ Supply current of 205 µA, tails 8% low
 Pair drain too low at slow_cold
    The PMOS loads needed 0.9 V of VSG, which left the pair drain at 0.72 V, below gate − VT + 50 mV. The loads and their copies were widened to W = 48, for 0.81 V.
 
+DC at IO under mismatch of 3.77 µA (3-sigma)
+   With the kit's mismatch the servo's own offset, doubled by the dividers and multiplied by Gm, gave a sigma of 1.04 µA at IO, and the tails and output mirrors 0.50 µA, against the 0.2 µA that node A allows. A slow loop now senses the DC of X − Y through 2.3 MΩ and a 5 pF integrator, in an amplifier with 2,000 µm² NMOS inputs, and steers a 1 µA PMOS pair into the servo's first-stage outputs. The mirrors and loads grew to 192/8 and the tails to 96/4. The 3-sigma DC is now 0.61 µA (20 samples at tt, benches/rms_vi_gm.sp), still above 0.2 µA, so the row stays open.
+
+Offset loop sensed with lvt PMOS inputs
+   The first sense amplifier had pfet_01v8_lvt inputs of 2,000 µm² and left 0.37 mV of residue, because the lvt PMOS matches about three times worse than nfet_01v8. NMOS inputs with degenerated PMOS loads leave 0.15 mV.
+
+Correction current moved the source common mode
+   Sinking the 1 µA correction tail from the first-stage outputs raised the source common mode by 70 mV through the weak CMFB. Matched sinks give the tail's current back.
+
+Servo phase margin of 54° at fast_hot
+   An NMOS correction pair sat 40 mV from triode at fast_hot and loaded the first-stage outputs. A PMOS correction pair fed from VDD restores 70°.
+
+Slow start of the offset loop
+   Clearing the integrator capacitor to VSS in power-down leaked 0.22 µA and left a 1 V slew at enable, with IO still 4.3 µA off after 1 ms. The capacitor is now 5 pF and is tied to the amplifier's reference while off, so IO is within 4 nA of final at 1 ms (benches/rms_vi_offset_settle.sp).
+
+Long tails broke the swing row at fast_hot
+   Tails of 192/8 raised the fast_hot swing error to 1.61%. They were set back to 96/4, for 1.12%.
+
 Squarer/divider
 ~~~~~~~~~~~~~~~
 
