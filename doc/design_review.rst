@@ -60,20 +60,20 @@ The plan was reviewed before design work by readers who had only the requirement
    * - R2-1
      - At 10 mV on range A and 30 mV on range B, node A has only about 45 µS, and large loop devices put its pole near 280 kHz, so 100 kHz reads 6 to 11% low where no binding row looks.
      - medium
-     - Node A's pole is budgeted above 700 kHz at a tenth of full scale.
-     - Project rows rms_err_a10m_100k and rms_err_b30m_100k at every corner, and the pole figure of the rms_sqdiv law bench.
+     - Node A's pole is budgeted above 700 kHz at a tenth of full scale. Loop devices of 1,156 µm² leave it at 979 kHz or more at every corner.
+     - Project rows rms_err_a10m_100k and rms_err_b30m_100k at every corner, and the row sqdiv_node_a_pole (benches/rms_sqdiv_pole.sp).
    * - R2-2
      - A servo offset of a few mV puts a DC current into node A that reads 7.7% high at 10 mV, while mismatch runs only at 30 mV.
      - medium
-     - The DC at IO is held below 0.2 µA under mismatch.
-     - Project row rms_err_mismatch_a10m, and the mismatch figure of the rms_vi Gm bench.
+     - A slow loop cancels the servo's offset, and larger mirrors and tails cut the rest. The 3-sigma DC at IO fell from 3.77 to 0.61 µA, which is still above the 0.2 µA budget, so the case stays open and is on the pending list.
+     - Project rows rms_err_mismatch_a10m and vi_io_dc_mismatch (20 samples each).
    * - R2-3
      - The replica carries a constant √2·Ib, which matches a sine but not pulses of crest factor 2.5, so such pulses read low at 10 mV. The model holds only a squarer scale and could not show it.
      - medium
-     - The law bench of rms_sqdiv measures the pulse train at 10% and 100% of full scale. The model must take both loops' I_SA against Iin and Ib.
-     - The crest figure of the rms_sqdiv law bench. The model comparison on this pulse train is not built yet.
+     - None yet. The squarer's own bench confirms the case and finds it larger: the pulse train reads 19.8% low at a tenth of full scale and 5.6% low at full scale (tt). The model, when built, must take both loops' I_SA against Iin and Ib. The case is on the pending list.
+     - The stretch row sqdiv_law_crest of the rms_sqdiv law bench. The model comparison on this pulse train is not built yet.
    * - R2-4
      - bias_en stopped only the mirrored branches, so the self-biased bandgap and the output transconductor, held by the charge on C_int, kept drawing current with EN low.
      - medium
-     - bias_en stops the bandgap and its start-up in rms_gref, and pulls VC to VDD in rms_avg.
+     - bias_en stops the bandgap and its start-up in rms_gref, and in rms_avg pulls VC to VSS, which turns off its NMOS output transconductor.
      - Project row idd_power_down at every corner (power_down bench).
