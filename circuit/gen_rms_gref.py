@@ -1,40 +1,27 @@
 #!/usr/bin/env python3
 """Gain reference netlist writer"""
-import os
-import sys
+from netlist import add, mos, write
 
-R2_UNITS = int(os.environ.get("R2_UNITS", 49))
-R1_UNITS = int(os.environ.get("R1_UNITS", 5))
+R2_UNITS = 49
+R1_UNITS = 5
 Q2_COUNT = 8
-LVCP = float(os.environ.get("LVCP", 6))
-LVCN = float(os.environ.get("LVCN", 1.5))
-CC = float(os.environ.get("CC", 70))
-TW = float(os.environ.get("TW", 100))
-CW = float(os.environ.get("CW", 20))
-CL = float(os.environ.get("CL", 2))
-LVCO = float(os.environ.get("LVCO", 5))
-ICL = float(os.environ.get("ICL", 4))
-LVCT = float(os.environ.get("LVCT", 6))
-CTL = float(os.environ.get("CTL", 4))
-WVCN = float(os.environ.get("WVCN", 0.42))
-WVCO = float(os.environ.get("WVCO", 0.5))
-OW = float(os.environ.get("OW", 64))
-OL = float(os.environ.get("OL", 8))
-OCW = float(os.environ.get("OCW", 64))
-OCL = float(os.environ.get("OCL", 2))
+LVCP = 6.0
+LVCN = 1.5
+CC = 70.0
+TW = 100.0
+CW = 20.0
+CL = 2.0
+LVCO = 5.0
+ICL = 4.0
+LVCT = 6.0
+CTL = 4.0
+WVCN = 0.42
+WVCO = 0.5
+OW = 64.0
+OL = 8.0
+OCW = 64.0
+OCL = 2.0
 
-lines = []
-
-
-def mos(name, d, g, s, b, model, w, l, why):
-    area = round(w * 0.29, 4)
-    perim = round(2 * (w + 0.29), 4)
-    lines.append(f"X{name} {d} {g} {s} {b} sky130_fd_pr__{model} W={w} L={l} "
-                 f"ad={area} as={area} pd={perim} ps={perim} $ {why}")
-
-
-def add(text=""):
-    lines.append(text)
 
 
 def string(prefix, top, bottom, count, why):
@@ -161,9 +148,7 @@ def main():
     add("Cw_iout_pin IOUT VSS 30f $ wire load estimate")
     add(".ends")
 
-    with open(sys.argv[1], "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    print(f"wrote {sys.argv[1]}, {sum(1 for x in lines if x.startswith('X'))} instances")
+    write()
 
 
 main()
