@@ -61,11 +61,116 @@ The loop that sets the output is first order. Its time constant is about 0.2 ms,
 Performance
 -----------
 
-PERFORMANCE_TABLE
+The figures come from schematic simulation in the CI run of commit 409a672 (``signoff run signoff/arlen_rms.toml``), over tt (27 °C, 1.8 V), slow_cold (ss, 0 °C, 1.62 V, high passives) and fast_hot (ff, 70 °C, 1.98 V, low passives). No figure comes from an extracted layout yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - tt
+     - Worst over corners
+     - Limit
+   * - RMS error
+     - 100 mV rms, 50 kHz, range A
+     - −0.78%
+     - (tt only)
+     - ±3%
+   * - RMS error
+     - 10 mV rms, 10 kHz, range A
+     - −0.85%
+     - −1.29%
+     - ±8%
+   * - RMS error
+     - 100 mV rms, 100 kHz, range A
+     - −0.68%
+     - −2.61%
+     - ±8%
+   * - RMS error
+     - 10 mV rms, 100 kHz, range A
+     - −1.61%
+     - −1.98%
+     - ±8%
+   * - RMS error
+     - 30 mV rms, 50 kHz, range B
+     - −1.14%
+     - −1.37%
+     - ±8%
+   * - RMS error
+     - 30 mV rms, 100 kHz, range B
+     - −1.62%
+     - −1.81%
+     - ±8%
+   * - RMS error
+     - 300 mV rms, 50 kHz, range B
+     - −0.76%
+     - −2.83%
+     - ±8%
+   * - RMS error, mismatch (3-sigma, 20 samples)
+     - 30 mV rms, 50 kHz, range A
+     - −27.5%
+     - (tt only)
+     - ±8%, missed
+   * - RMS error, mismatch (3-sigma, 20 samples)
+     - 10 mV rms, 50 kHz, range A
+     - −38.4%
+     - (tt only)
+     - ±8%, missed
+   * - Output shift
+     - 20 mV p-p, 1 MHz supply square wave, 10 mV rms
+     - 0.033% of full scale
+     - 0.033% of full scale
+     - 2%
+   * - Output error 4 ms after power-up
+     - 10 mV rms, 50 kHz, range A
+     - 0.009% of final
+     - 0.009% of final
+     - 2%
+   * - Supply current
+     - full scale, either range
+     - 376 µA
+     - (tt only)
+     - 500 µA
+   * - Supply current after EN falls
+     - from full scale
+     - 0.007 µA
+     - 0.070 µA
+     - 1 µA
+   * - CMFB phase margin
+     - both ranges
+     - 94.6°
+     - 93.2°
+     - ≥ 55°
+   * - Servo loop phase margin
+     - both ranges
+     - 76.5°
+     - 70.2°
+     - ≥ 60°
+   * - RMS loop phase margin
+     - DC input of 10 and 100 mV
+     - 89.4°
+     - 89.2°
+     - ≥ 60°
+   * - Bandgap loop phase margin
+     -
+     - 90.4°
+     - 90.3°
+     - ≥ 60°
+
+The tt column is read from the run's values file (build/signoff/arlen_rms/spec/values.csv), and the worst column from its table. The first plot shows every accuracy point of that run, and the second the output at start-up at 100 mV rms and 50 kHz on range A at tt, from the same run. Both are drawn by tools/plot_datasheet.py from the run's folder.
+
+.. image:: rms_error.png
+
+.. image:: startup.png
+
+At enable the output pin carries a spike of about 15 µA for a few microseconds while the bandgap starts. Average the output only once READY is high.
 
 Known limits of this release
 ----------------------------
 
 Every row of the specification that is not met yet is on the pending list (signoff/pending), with its best figure. The points that matter most to a user are these:
 
-PENDING_SUMMARY
+- The error under mismatch is far outside ±8% (3-sigma of −27.5% at 30 mV and −38.4% at 10 mV). It is led by the squarer comparison, the gain reference's weak-inversion scaler and the conveyor's output legs, whose block mismatch rows all miss. Treat readings of a single part as uncalibrated until this is mended.
+- A pulse train of crest factor 2.5 reads about 20% low at a tenth of full scale and about 6% low at full scale on the squarer's own bench, because the DC replica matches a sine, not pulses.
+- The output time constant at full scale is 0.18 ms at fast_hot, so the 10 kHz ripple can reach 2.5% of reading there.
+- The real-number model, the logic bench, the reset test and the logic's OpenROAD flow are not built, and the core is not drawn.

@@ -22,7 +22,26 @@ CLK, RST_N, EN, RANGE --> rms_ctrl (SystemVerilog, Icarus in ngspice) --> bias_e
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from schematic simulation (every block at transistor level, the logic in Icarus), in the CI run `bash .ci/run` on a clean clone of commit 409a672, which ran `signoff run signoff/arlen_rms.toml` and ended SIGNOFF OPEN. No figure comes from an extracted layout yet. Worst means the worst point over tt, slow_cold and fast_hot where the row covers every corner.
+
+| Row of the specification | Limit | Worst | At | Status |
+|---|---|---|---|---|
+| RMS error, 100 mV rms, 50 kHz, range A | ±3% | −0.78% | tt | met |
+| RMS error, 10 mV rms, 10 kHz, range A | ±8% | −1.29% | slow_cold | met |
+| RMS error, 100 mV rms, 100 kHz, range A | ±8% | −2.61% | slow_cold | met |
+| RMS error, 30 mV rms, 50 kHz, range B | ±8% | −1.37% | slow_cold | met |
+| RMS error, 300 mV rms, 50 kHz, range B | ±8% | −2.83% | slow_cold | met |
+| RMS error, 30 mV rms, 50 kHz, range A, mismatch (3-sigma, 20 samples) | ±8% | −27.5% | tt | missed, pending |
+| Output shift under a 20 mV, 1 MHz supply square wave, 10 mV rms | 2% of full scale | 0.033% | tt | met |
+| CMFB phase margin, both ranges | ≥ 55° | 93.2° | fast_hot | met |
+| Output error 4 ms after power-up, 10 mV rms | 2% of final | 0.009% | tt | met |
+| Supply current, range A, 100 mV rms | ≤ 500 µA | 376 µA | tt | met |
+| Supply current, range B, 300 mV rms | ≤ 500 µA | 376 µA | tt | met |
+| Model against transistors, 100 mV rms | ≤ 3% | none | | model not built, pending |
+| Crest-factor-2.5 extra error and 10 kHz ripple (model, stretch) | ≤ 5%, ≤ 2% | none | | model not built |
+| Logic bench, reset test and OpenROAD flow of the control logic | no failure, no negative slack | none | | not built, pending |
+
+The project's own rows (block benches, loop margins, power-down, the 100 kHz small-signal rows and block mismatch) are in the same run's table, build/signoff/arlen_rms/spec/table.md, and the datasheet sums them up. Every row that is missed, and every part not built yet, is on signoff/pending with its reason and best figure.
 
 ## Using it
 
