@@ -17,7 +17,7 @@ build/rms_ctrl.vvp: rtl/rms_ctrl.sv
 
 # type out the regular arrays again after a change to a generator
 netlists:
-	$(PYTHON) circuit/gen_rms_sqdiv.py > circuit/rms_sqdiv.spice
+	$(PYTHON) circuit/gen_rms_sqdiv.py circuit/rms_sqdiv.spice
 	$(PYTHON) circuit/gen_rms_avg.py circuit/rms_avg.spice
 	$(PYTHON) circuit/gen_rms_gref.py circuit/rms_gref.spice
 

@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Squarer/divider netlist writer."""
 
+from netlist import add as text, mos, write
+
 N = "nfet_01v8_lvt"
 P = "pfet_01v8_lvt"
 
@@ -18,15 +20,10 @@ NREV_CAS = (80, 1)
 LOOP_CAS = (80, 2)
 REPLICA_CAS = (40, 2)
 
-lines = []
 
 
 def fet(name, kind, d, g, s, b, size, note):
-    w, l = size
-    ad = round(w * 0.29, 4)
-    pd = round(2 * (w + 0.29), 4)
-    lines.append(f"X{name} {d} {g} {s} {b} sky130_fd_pr__{kind} W={w:g} L={l:g} "
-                 f"ad={ad:g} as={ad:g} pd={pd:g} ps={pd:g} $ {note}")
+    mos(name, d, g, s, b, kind, size[0], size[1], note)
 
 
 def array(prefix, count, kind, d, g, s, b, size, note):
@@ -36,10 +33,6 @@ def array(prefix, count, kind, d, g, s, b, size, note):
 
 def scaled(size, count):
     return (size[0] * count, size[1])
-
-
-def text(line=""):
-    lines.append(line)
 
 
 text("* arlen-rms squarer/divider core")
@@ -133,4 +126,4 @@ fet("Mvo_cas", N, "isq", "ncas", "wr", "VSS", scaled(NREV_CAS, 2), "cascode at t
 array("Mvo", 2, N, "wr", "nrev", "VSS", "VSS", NREV, "unit of the reversal mirror")
 text("Cw_isq isq VSS 30f $ wire load estimate")
 text(".ends")
-print("\n".join(lines))
+write()
