@@ -21,7 +21,6 @@ LOOP_CAS = (80, 2)
 REPLICA_CAS = (40, 2)
 
 
-
 def fet(name, kind, d, g, s, b, size, note):
     mos(name, d, g, s, b, kind, size[0], size[1], note)
 
