@@ -12,7 +12,7 @@ With the input difference vd = INP − INN, the output current is
 
    I_{OUT} = \frac{G_m \, V_{rms}}{4\sqrt{2}} \cdot \frac{I_{BIAS}}{10\,\mu A}
 
-where Gm is 200 µS on range A and 66.7 µS on range B. Full scale is 100 mV rms on range A and 300 mV rms on range B, and gives 3.536 µA on either range. The gain follows IBIAS directly, so a 1% error in the bench current is a 1% error in the reading. The squarer holds its law up to a crest factor of 2.8 at full scale on range A. Range B takes a sine at full scale and a crest factor of 2.8 up to half scale.
+where Gm is 200 µS on range A and 66.7 µS on range B. Full scale is 100 mV rms on range A and 300 mV rms on range B, and gives 3.536 µA on either range. The gain follows IBIAS directly, so a 1% error in the bench current is a 1% error in the reading. By design the squarer's range (4·Ib against the input's rms current) reaches a crest factor of 2.8 at full scale on range A, and on range B a sine at full scale and a crest factor of 2.8 up to half scale. These are design values, not measured ones, and pulse trains read low today (see the limits at the end).
 
 Pins
 ----
@@ -28,10 +28,10 @@ Pins
      - 1.62 to 1.98 V
    * - INP, INN
      - analog in
-     - Common mode 0.75 V ± 50 mV. Input resistance about 1 MΩ per side
+     - Common mode 0.75 V ± 50 mV. Input resistance set by 1 MΩ res_high_po dividers on each side (design value)
    * - IBIAS
      - analog in
-     - 10 µA sunk by a diode that stays connected in power-down (about 0.87 V at the pin)
+     - 10 µA sunk by a diode that stays connected in power-down (0.87 V at the pin at tt, from benches/rms_bias_copy.sp in the CI run of commit 409a672, schematic)
    * - IOUT
      - analog out
      - Output current sourced into a node held between 0.4 and 1.2 V
@@ -56,7 +56,7 @@ Operation
 
 After EN rises, the control logic sets bias_en on the second clock edge of its synchroniser, raises the averager's scale by eight for 32 cycles (about 1 ms) so that the output slews up from zero, and raises READY 131 cycles (about 4 ms) after enable. A change of RANGE switches the V-to-I converter's degeneration, repeats the boost and drops READY for 131 cycles. With EN low every branch is off, the bandgap and its start-up stop, and the averager's capacitor is discharged, so the next enable starts from zero. The IBIAS diode stays connected, so the bench current always has a path.
 
-The loop that sets the output is first order. Its time constant is about 0.2 ms, so the output ripple at 10 kHz is near 2% of the reading, and readings should be averaged over whole input periods.
+The loop that sets the output is first order. Its time constant is 0.22 ms at full scale and 0.29 ms at a tenth of full scale at tt (0.18 to 0.33 ms over the corners), from benches/rms_avg_gm.sp in the CI run of commit 409a672 on the schematic. The output ripple at 10 kHz is therefore near 2% of the reading by the first-order estimate 1/(4ωτ), which was not simulated, so average the output over whole input periods.
 
 Performance
 -----------
@@ -163,14 +163,14 @@ The tt column is read from the run's values file (build/signoff/arlen_rms/spec/v
 
 .. image:: startup.png
 
-At enable the output pin carries a spike of about 15 µA for a few microseconds while the bandgap starts. Average the output only once READY is high.
+At enable the output pin carries a spike of about 15 µA for a few microseconds, when bias_en rises (start-up plot above, CI run of commit 409a672, schematic). Its cause has not been traced. Average the output only once READY is high.
 
 Known limits of this release
 ----------------------------
 
-Every row of the specification that is not met yet is on the pending list (signoff/pending), with its best figure. The points that matter most to a user are these:
+Every row of the specification that is not met yet is on the pending list (signoff/pending), with its best figure. The points that matter most to a user are these, with figures from the CI run of commit 409a672 on the schematic:
 
 - The error under mismatch is far outside ±8% (3-sigma of −27.5% at 30 mV and −38.4% at 10 mV). It is led by the squarer comparison, the gain reference's weak-inversion scaler and the conveyor's output legs, whose block mismatch rows all miss. Treat readings of a single part as uncalibrated until this is mended.
-- A pulse train of crest factor 2.5 reads about 20% low at a tenth of full scale and about 6% low at full scale on the squarer's own bench, because the DC replica matches a sine, not pulses.
-- The output time constant at full scale is 0.18 ms at fast_hot, so the 10 kHz ripple can reach 2.5% of reading there.
+- A pulse train of crest factor 2.5 reads about 20% low at a tenth of full scale and about 6% low at full scale on the squarer's own bench (benches/rms_sqdiv_law.sp), because the DC replica matches a sine, not pulses.
+- The output time constant at full scale is 0.18 ms at fast_hot, so by the first-order estimate the 10 kHz ripple can reach 2.5% of reading there (not simulated).
 - The real-number model, the logic bench, the reset test and the logic's OpenROAD flow are not built, and the core is not drawn.

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes hold the device facts that the sizes were taken from, and every design failure met so far with its cause and fix. Figures come from schematic simulation in ngspice with the sky130A models. The bench that made each figure is named beside it.
+These notes hold the device facts that the sizes were taken from, and every design failure met so far with its cause and fix. Every figure here comes from schematic simulation in ngspice with the sky130A models, in design runs of the block's own benches (benches/<block>_*.sp, run with ``signoff sim`` at tt unless a corner is named) made while the block was built. They record the state before and after each fix, so they are not the figures of the CI run, which the datasheet gives.
 
 Device facts
 ------------
