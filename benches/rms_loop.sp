@@ -1,5 +1,4 @@
 arlen-rms RMS loop gain
-.include $ROOT/circuit/rms_afe.spice
 .param vdc=0.1
 
 * supplies and bias
@@ -30,10 +29,20 @@ Cout IOUT 0 2p
 Rsense IOUT hold 1k
 Vhold hold 0 0.9
 
-Xafe VDD 0 INP INN IBIAS IOUT bias_en bias_enb rng_b rng_bb boost boostb rms_afe
+* front end wired as in rms_afe, with the RMS loop broken at IFB
+Xbias VDD 0 IBIAS bias_en bias_enb ib_vi ib_sq ib_avg ib_gref rms_bias
+Xvi VDD 0 INP INN node_a ib_vi bias_en bias_enb rng_b rng_bb rms_vi
+Xsqdiv VDD 0 node_a ifb isq ib_sq bias_en bias_enb rms_sqdiv
+Xavg VDD 0 isq ifb_avg iavg ib_avg boost boostb bias_en bias_enb rms_avg
+Xgref VDD 0 iavg ib_gref IOUT bias_en bias_enb rms_gref
+Cw_node_a node_a 0 20f
+Cw_isq isq 0 30f
+Cw_ifb ifb 0 30f
+Cw_iavg iavg 0 30f
+Vprobe_rms ifb ifb_avg dc 0
 
 * current injection beside the loop probe
-Iinj 0 xafe.ifb_avg dc 0 ac 0
+Iinj 0 ifb_avg dc 0 ac 0
 
 .control
 set num_threads=1
@@ -47,13 +56,13 @@ echo "iout_ua = $&iout_ua"
 
 * voltage injection, then current injection, both seen from the squarer's side
 * because the averager's output is the high-impedance end of the break
-alter v.xafe.vprobe_rms acmag=1
+alter vprobe_rms acmag=1
 ac dec 40 1 10meg
-let tv = -v(xafe.ifb_avg)/v(xafe.ifb)
-alter v.xafe.vprobe_rms acmag=0
+let tv = -v(ifb_avg)/v(ifb)
+alter vprobe_rms acmag=0
 alter iinj acmag=1
 ac dec 40 1 10meg
-let ti = -(i(v.xafe.vprobe_rms) + 1)/i(v.xafe.vprobe_rms)
+let ti = -(i(vprobe_rms) + 1)/i(vprobe_rms)
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 
 * crossing and margin

@@ -7,11 +7,8 @@ Xbias VDD VSS IBIAS bias_en bias_enb ib_vi ib_sq ib_avg ib_gref rms_bias
 * signal path
 Xvi VDD VSS INP INN node_a ib_vi bias_en bias_enb rng_b rng_bb rms_vi
 Xsqdiv VDD VSS node_a ifb isq ib_sq bias_en bias_enb rms_sqdiv
-Xavg VDD VSS isq ifb_avg iavg ib_avg boost boostb bias_en bias_enb rms_avg
+Xavg VDD VSS isq ifb iavg ib_avg boost boostb bias_en bias_enb rms_avg
 Xgref VDD VSS iavg ib_gref IOUT bias_en bias_enb rms_gref
-
-* RMS loop probe, a wire in every analysis but the loop bench's AC
-Vprobe_rms ifb ifb_avg dc 0
 
 * routing between blocks
 Cw_node_a node_a VSS 20f $ wire load estimate
