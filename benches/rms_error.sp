@@ -1,7 +1,7 @@
 arlen-rms RMS error
 .include $ROOT/circuit/arlen_rms.spice
 .include $ROOT/benches/include/arlen_drive.spice
-.param trst=1u ten=10u tdown=1 settle=3.0m stop=3.4m
+.param trst=1u ten=10u tdown=1 trange=1 trange_back=2 settle=2.4m stop=2.8m
 .csparam fin=fin
 .csparam rng=rng
 .csparam settle=settle

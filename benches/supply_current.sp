@@ -1,7 +1,7 @@
 arlen-rms supply current
 .include $ROOT/circuit/arlen_rms.spice
 .include $ROOT/benches/include/arlen_drive.spice
-.param trst=1u ten=10u tdown=1
+.param trst=1u ten=10u tdown=1 trange=1 trange_back=2
 Vdd VDD 0 {vdd}
 .tran 0.1u 2.6m 0 {0.01/fin}
 .control

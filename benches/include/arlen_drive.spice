@@ -16,7 +16,7 @@ Rinn sn INN 1k
 Vclk_src clk_src 0 pulse(0 {vdd} 2u 2n 2n {0.5/32768-2n} {1/32768})
 Vrst_src rst_src 0 pwl(0 0 {trst} 0 {trst+2n} {vdd})
 Ven_src en_src 0 pwl(0 0 {ten} 0 {ten+2n} {vdd} {tdown} {vdd} {tdown+2n} 0)
-Vrange_src range_src 0 {rng*vdd}
+Vrange_src range_src 0 pwl(0 {rng*vdd} {trange} {rng*vdd} {trange+2n} {(1-rng)*vdd} {trange_back} {(1-rng)*vdd} {trange_back+2n} {rng*vdd})
 Xdrv_clk clk_src 0 0 vdig vdig CLK sky130_fd_sc_hd__buf_2
 Xdrv_rst rst_src 0 0 vdig vdig RST_N sky130_fd_sc_hd__buf_2
 Xdrv_en en_src 0 0 vdig vdig EN sky130_fd_sc_hd__buf_2
