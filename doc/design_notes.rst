@@ -173,3 +173,9 @@ Whole detector
 
 Reading 17% low at the first run
    The averager's output net was named iout in rms_afe, which ngspice takes as the pin IOUT, so the output bypassed the gain reference. The net is iavg.
+
+Output spike at enable
+   When bias_en rose, IOUT carried 23.3 µA for about 2 µs (power-up bench at tt, schematic). In power-down the scaler's servo node f was pulled to VSS, so at enable the servo device Msink was off, IBIAS/2 charged te to 1.04 V through the still-open Mt2, and Mt4 and Mt5 drew a large current that pulled the output mirror's gate and its cascode bias down. The servo settles with f near VDD, so f is now pulled up to VDD in power-down by a pfet_01v8 switch, and the largest output after enable fell to 0.20 µA (design run of the same bench at tt, schematic, before the other changes of the gain reference).
+
+Settling time of the whole-detector benches
+   A power-up run at 10 mV rms, 50 kHz, range A (tt, schematic, before the chop) put the output, averaged over each input period, within 0.33% of its final value 1.0 ms after enable, 1.1% high just after boost ends, within 0.03% at 2.0 ms and within 0.01% from 2.5 ms on. The RMS error window was moved from 3.0 to 3.4 ms to 2.4 to 2.8 ms, the supply disturbance now starts at 2.4 ms, and the power-up bench takes its final value from 4.6 to 5.0 ms. One range-change run (10.6 ms) took 12.3 minutes of CPU at tt.

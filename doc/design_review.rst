@@ -77,3 +77,28 @@ The plan was reviewed before design work by readers who had only the requirement
      - medium
      - bias_en stops the bandgap and its start-up in rms_gref, and in rms_avg pulls VC to VSS, which turns off its NMOS output transconductor.
      - Project row idd_power_down at every corner (power_down bench).
+   * - DR-10
+     - The loop settles where Irms equals I_R whatever Ib is, so the reading is IFB/4 taken through the averager's output copy, and an error of that copy enters one for one. The first cut's copy (eight pfet_01v8_lvt 4/2 units against two) had a 3-sigma near 13 to 17% on its own.
+     - high
+     - The output copy and the I_R:IFB array ratio are budgeted in full at 1% each (3-sigma). Their units were resized from a DC-match table that steps each device's threshold by its own sigma.
+     - The per-device tables in the design notes (``make dcmatch``), the project row avg_ifb_ratio_mismatch on the averager's ratio bench, and rms_err_mismatch.
+   * - DR-11
+     - Steering the squarer's currents at the drains would move about 0.35 pF by 0.4 V at each chop edge, and the charge, of one sign, would take about 10 nA out of isq, for −1.4 to −1.8% at a tenth of full scale.
+     - high
+     - Every steered current has one cascode for each destination and is switched at the cascode gates, so no drain changes its voltage at an edge.
+     - The mean ISQ at a tenth of full scale with the chop running and stopped (rms_sqdiv law bench), and the locked row sqdiv_law of the drawn core.
+   * - DR-12
+     - Chopping cannot remove the law error that both loops carry. M1 and M2 run at different VDS, so the law is uneven in the sign of Iin, and the first cut read −1.5 to −2.1% at a tenth of full scale.
+     - high
+     - The drawn core's locked row is ±2.5% at a tenth and at full scale, at every corner, from a bench that averages over whole chop periods. The project row stays at ±1.5%. The design notes give the cure taken for the odd term.
+     - The locked sqdiv_law row of rms_sqdiv (extracted core) and the project row sqdiv_law (schematic).
+   * - DR-13
+     - With C_int at its ceiling and τ near 0.22 ms, k·G is fixed near 91 nS, so raising k cannot lower the conveyor's offset referred to ISQ. That offset is the legs' mismatch times the input-side quiescent current.
+     - medium
+     - k stays near 1/50. The input-side quiescent current is lowered and the output and inverting-mirror legs are enlarged, with their leakage checked at fast_hot.
+     - The project rows avg_offset_mismatch and avg_delta_mismatch, and rms_err_mismatch.
+   * - DR-14
+     - The CI time was priced on the plan. The first cut's CI took 41 minutes on 8 cores before the chop, the drawn core, the model and the flow.
+     - medium
+     - One chopped whole-detector run is timed before rows are added. The whole-detector transients settle no longer than the power-up waveform shows they need (within 0.03% of final 2.0 ms after enable at 10 mV, tt), so the RMS error window now runs from 2.4 to 2.8 ms.
+     - The CI run's own time, given in the datasheet's verification section.
