@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_AT := --at vrms=0.1 --at fin=50e3 --at rng=0
 
-.PHONY: all logic netlists bench dcmatch test test-scripts signoff clean
+.PHONY: all logic netlists bench dcmatch crossings test test-scripts signoff clean
 
 all: logic
 
@@ -38,6 +38,16 @@ dcmatch: logic
 		--figure scale_err_pct_tenth --figure scale_err_pct_fs --at vhold=0.9 --out build/dcmatch/rms_gref
 	$(DCMATCH) rms_vi_gm --block rms_vi --path x1 --figure io_dc_ua --at rng=0 --out build/dcmatch/rms_vi
 	$(DCMATCH) rms_bias_copy --block rms_bias --path x1 --figure copy_err_gref_pct --out build/dcmatch/rms_bias
+
+# run the block benches and the whole detector once at the crossings of the specification's ranges
+CROSSINGS := slow_cold_hv,fast_hot_lv,slow_low_passives,fast_high_passives
+BLOCK_BENCHES := rms_bias_copy rms_vi_gm rms_vi_swing rms_sqdiv_law rms_sqdiv_headroom rms_sqdiv_pole \
+	rms_avg_delta rms_avg_gm rms_gref_ref rms_gref_startup
+crossings: logic
+	-signoff sim benches/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 \
+		--out build/crossings/blocks
+	-signoff sim benches/crossings.toml rms_error --corner $(CROSSINGS) --samples 0 \
+		--at vrms=0.01,0.1 --at fin=50e3 --at rng=0 --out build/crossings/detector
 
 # run the script tests, then sign off every configuration
 test: test-scripts signoff
