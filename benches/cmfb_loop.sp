@@ -12,12 +12,15 @@ Ibias vbench IBIAS 10u
 Ven_src en_src 0 {vdd}
 Vrng_src rng_src 0 {rng*vdd}
 Vboost_src boost_src 0 0
+Vchop_src chop_src 0 {vdd}
 Xdrv_en en_src 0 0 vdig vdig bias_en sky130_fd_sc_hd__buf_2
 Xdrv_enb bias_en 0 0 vdig vdig bias_enb sky130_fd_sc_hd__inv_2
 Xdrv_rng rng_src 0 0 vdig vdig rng_b sky130_fd_sc_hd__buf_2
 Xdrv_rngb rng_b 0 0 vdig vdig rng_bb sky130_fd_sc_hd__inv_2
 Xdrv_boost boost_src 0 0 vdig vdig boost sky130_fd_sc_hd__buf_2
 Xdrv_boostb boost 0 0 vdig vdig boostb sky130_fd_sc_hd__inv_2
+Xdrv_chop chop_src 0 0 vdig vdig chop sky130_fd_sc_hd__buf_2
+Xdrv_chopb chop 0 0 vdig vdig chopb sky130_fd_sc_hd__inv_2
 
 * balanced input through 1 kOhm per side, no signal
 Vcm cm 0 0.75
@@ -29,7 +32,7 @@ Cout IOUT 0 2p
 Rsense IOUT hold 1k
 Vhold hold 0 0.9
 
-Xafe VDD 0 INP INN IBIAS IOUT bias_en bias_enb rng_b rng_bb boost boostb rms_afe
+Xafe VDD 0 INP INN IBIAS IOUT bias_en bias_enb rng_b rng_bb boost boostb chop chopb rms_afe
 
 * current injection at the pair gates, beside the loop probes
 Iinj1 0 xafe.xvi.g1m dc 0 ac 0

@@ -11,12 +11,15 @@ Ibias vbench IBIAS 10u
 Ven_src en_src 0 {vdd}
 Vrng_src rng_src 0 0
 Vboost_src boost_src 0 0
+Vchop_src chop_src 0 {vdd}
 Xdrv_en en_src 0 0 vdig vdig bias_en sky130_fd_sc_hd__buf_2
 Xdrv_enb bias_en 0 0 vdig vdig bias_enb sky130_fd_sc_hd__inv_2
 Xdrv_rng rng_src 0 0 vdig vdig rng_b sky130_fd_sc_hd__buf_2
 Xdrv_rngb rng_b 0 0 vdig vdig rng_bb sky130_fd_sc_hd__inv_2
 Xdrv_boost boost_src 0 0 vdig vdig boost sky130_fd_sc_hd__buf_2
 Xdrv_boostb boost 0 0 vdig vdig boostb sky130_fd_sc_hd__inv_2
+Xdrv_chop chop_src 0 0 vdig vdig chop sky130_fd_sc_hd__buf_2
+Xdrv_chopb chop 0 0 vdig vdig chopb sky130_fd_sc_hd__inv_2
 
 * DC input difference through 1 kOhm per side, so the loop rests at a set level
 Vinp sp 0 {0.75+vdc/2}
@@ -31,11 +34,12 @@ Vhold hold 0 0.9
 
 * front end wired as in rms_afe, with the RMS loop broken at IFB
 Xbias VDD 0 IBIAS bias_en bias_enb ib_vi ib_sq ib_avg ib_gref rms_bias
-Xvi VDD 0 INP INN node_a ib_vi bias_en bias_enb rng_b rng_bb rms_vi
-Xsqdiv VDD 0 node_a ifb isq ib_sq bias_en bias_enb rms_sqdiv
+Xvi VDD 0 INP INN io_a io_b ib_vi bias_en bias_enb rng_b rng_bb chop chopb rms_vi
+Xsqdiv VDD 0 io_a io_b ifb isq ib_sq bias_en bias_enb chop chopb rms_sqdiv
 Xavg VDD 0 isq ifb_avg iavg ib_avg boost boostb bias_en bias_enb rms_avg
 Xgref VDD 0 iavg ib_gref IOUT bias_en bias_enb rms_gref
-Cw_node_a node_a 0 20f
+Cw_io_a io_a 0 20f
+Cw_io_b io_b 0 20f
 Cw_isq isq 0 30f
 Cw_ifb ifb 0 30f
 Cw_iavg iavg 0 30f

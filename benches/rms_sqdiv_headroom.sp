@@ -5,25 +5,31 @@ rms_sqdiv headroom at full scale
 
 * supplies and control levels
 Vdd VDD 0 {vdd}
+Vdig vdig 0 {vdd}
 Ven bias_en 0 {vdd}
 Venb bias_enb 0 0
+
+* chop held high through the kit buffer and inverter, so loop A takes the input
+Vchop_src chop_src 0 {vdd}
+Xdrv_chop chop_src 0 0 vdig vdig chop sky130_fd_sc_hd__buf_2
+Xdrv_chopb chop 0 0 vdig vdig chopb sky130_fd_sc_hd__inv_2
 
 * neighbours at full scale
 Iib ib 0 10u
 Ifb 0 ifb {ifbv}
 Vsq isq 0 0.85
-Iin 0 io 0
+Iin 0 io_a 0
 
-Xdut VDD 0 io ifb isq ib bias_en bias_enb rms_sqdiv
+Xdut VDD 0 io_a io_b ifb isq ib bias_en bias_enb chop chopb rms_sqdiv
 
 .control
 set num_threads=1
 save v(xdut.vg) v(ifb) v(ib) i(vsq)
-save @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xdut.xmbo1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmbo1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 save @m.xdut.xmbo_cas.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmbo_cas.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xdut.xmso1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmso1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-save @m.xdut.xmso_cas.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmso_cas.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xmoa1.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmoa1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+save @m.xdut.xmoa_sq.msky130_fd_pr__pfet_01v8_lvt[vds] @m.xdut.xmoa_sq.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 * sweep Iin over its full range, 4Ib either way
 let lo = -4*ifbv
@@ -32,11 +38,11 @@ let st = ifbv/20
 dc iin $&lo $&hi $&st
 
 * margins over the sweep, in mV
-let m1 = 1e3*(abs(@m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
+let m1 = 1e3*(abs(@m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm1a.msky130_fd_pr__nfet_01v8_lvt[vdsat]))
 let src = 1e3*(abs(@m.xdut.xmbo1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmbo1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let cas = 1e3*(abs(@m.xdut.xmbo_cas.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmbo_cas.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let out = 1e3*(abs(@m.xdut.xmso1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmso1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let ocas = 1e3*(abs(@m.xdut.xmso_cas.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmso_cas.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let out = 1e3*(abs(@m.xdut.xmoa1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmoa1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let ocas = 1e3*(abs(@m.xdut.xmoa_sq.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmoa_sq.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let m1_margin = vecmin(m1)
 let ib_margin = vecmin(src)
 let ib_cas_margin = vecmin(cas)

@@ -7,6 +7,8 @@ Ven en 0 pwl(0 0 10u 0 11u {vdd})
 Venb enb 0 pwl(0 {vdd} 10u {vdd} 11u 0)
 Vrb rb 0 {rng*vdd}
 Vrbb rbb 0 {(1-rng)*vdd}
+Vch ch 0 {vdd}
+Vchb chb 0 0
 Iib ib 0 pwl(0 0 10u 0 11u 10u)
 
 * balanced input through 1 kOhm per side, no signal
@@ -14,18 +16,19 @@ Vcm cm 0 0.75
 Rsp cm inp 1k
 Rsn cm inn 1k
 
-* output held at node A level
-Vio io 0 0.6
+* outputs held at node A level
+Vio_a io_a 0 0.6
+Vio_b io_b 0 0.6
 
-X1 vdd 0 inp inn io ib en enb rb rbb rms_vi
+X1 vdd 0 inp inn io_a io_b ib en enb rb rbb ch chb rms_vi
 
 .control
 set num_threads=1
-save i(vio) v(x1.vint) v(x1.da)
+save i(vio_a) i(vio_b) v(x1.vint) v(x1.da)
 
 * start from the powered-down state
 tran 1u 3m 0 2u
-let io_ua = i(vio)*1e6
+let io_ua = (i(vio_a) + i(vio_b))*1e6
 meas tran io_final avg io_ua from=2.8m to=3m
 meas tran io_1m avg io_ua from=0.98m to=1.02m
 meas tran io_max max io_ua from=0.3m to=3m

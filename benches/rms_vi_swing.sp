@@ -8,6 +8,8 @@ Ven en 0 {vdd}
 Venb enb 0 0
 Vrb rb 0 {rng*vdd}
 Vrbb rbb 0 {(1-rng)*vdd}
+Vch ch 0 {vdd}
+Vchb chb 0 0
 Iib ib 0 10u
 
 * balanced difference around vcm through 1 kOhm per side
@@ -18,10 +20,11 @@ En neg cm vd 0 -0.5
 Rsp pos inp 1k
 Rsn neg inn 1k
 
-* output held at node A level
-Vio io 0 0.6
+* outputs held at node A level
+Vio_a io_a 0 0.6
+Vio_b io_b 0 0.6
 
-X1 vdd 0 inp inn io ib en enb rb rbb rms_vi
+X1 vdd 0 inp inn io_a io_b ib en enb rb rbb ch chb rms_vi
 
 * string reference of the same poly, 30 kOhm
 Vr30 r0 0 0.1
@@ -34,15 +37,16 @@ Xr6 r5 0 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
 
 .control
 set num_threads=1
-save i(vio) i(vr30) v(inp) v(inn)
+save i(vio_a) i(vio_b) i(vr30) v(inp) v(inn)
 
 * sweep the difference past the full-scale peak
 dc vd -0.43 0.43 0.01
+let io = i(vio_a) + i(vio_b)
 let rstring = 0.1/(-i(vr30)[0])
 let gm_ideal = 2/rstring
 let vpin = v(inp) - v(inn)
 let mid = 43
-let io0 = i(vio)[mid]
+let io0 = io[mid]
 let v0 = vpin[mid]
 
 * chord transconductance from the zero point, beyond 50 mV
@@ -53,7 +57,7 @@ let n = length(vpin)
 while k < n
   let dv = vpin[k] - v0
   if abs(dv) > 0.05
-    let err = 100*((i(vio)[k] - io0)/dv/gm_ideal - 1)
+    let err = 100*((io[k] - io0)/dv/gm_ideal - 1)
     if abs(err) > worst_abs
       let worst_abs = abs(err)
       let worst = err

@@ -1,5 +1,5 @@
 * arlen-rms V-to-I converter
-.subckt rms_vi VDD VSS INP INN IO ib bias_en bias_enb rng_b rng_bb
+.subckt rms_vi VDD VSS INP INN io_a io_b ib bias_en bias_enb rng_b rng_bb chop chopb
 
 * bias input and copies
 XMbias ib ib VDD VDD sky130_fd_pr__pfet_01v8_lvt W=12 L=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 10 uA diode, Vov near 0.2 V
@@ -61,11 +61,12 @@ Xdeg2 VDD rb VSS sky130_fd_pr__res_high_po w=0.35 l=10000 $ matched to the other
 Xcint vint VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF puts the offset loop near 1 kHz
 XMclr vint bias_en da VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ ties Cint to its reference while off, so power-up starts near balance
 XMct tc ib VDD VDD sky130_fd_pr__pfet_01v8_lvt W=1.2 L=2 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ 1 uA correction range, about 12 mV at the servo input
-XMc1 o1a vint tc tc sky130_fd_pr__pfet_01v8_lvt W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, so its source stays below the tail's headroom
+XMc1 o1a vintc tc tc sky130_fd_pr__pfet_01v8_lvt W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, so its source stays below the tail's headroom
 XMc2 o1b da tc tc sky130_fd_pr__pfet_01v8_lvt W=20 L=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ wide, so its source stays below the tail's headroom
 XMcpa o1a vbn VSS VSS sky130_fd_pr__nfet_01v8 W=3.12 L=8 ad=0.9048 as=0.9048 pd=6.82 ps=6.82 $ takes back the correction tail's share, keeps the CMFB centred
 XMcpb o1b vbn VSS VSS sky130_fd_pr__nfet_01v8 W=3.12 L=8 ad=0.9048 as=0.9048 pd=6.82 ps=6.82 $ takes back the correction tail's share, keeps the CMFB centred
 Cw_vint vint VSS 10f $ wire load estimate
+Vprobe_int vintc vint dc 0 $ loop probe, integrator to correction gate
 Cw_xf xf VSS 10f $ wire load estimate
 Cw_yf yf VSS 10f $ wire load estimate
 
@@ -126,9 +127,32 @@ XMp1oc f1 vbpc e3 VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48
 XMn3 h3 f1 VSS VSS sky130_fd_pr__nfet_01v8 W=192 L=8 ad=55.68 as=55.68 pd=384.6 ps=384.6 $ same as a tail
 XMn3c f1 vbnc h3 VSS sky130_fd_pr__nfet_01v8 W=48 L=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ wide, so the mirror keeps 50 mV over Vdsat
 XMn4 h4 f1 VSS VSS sky130_fd_pr__nfet_01v8 W=192 L=8 ad=55.68 as=55.68 pd=384.6 ps=384.6 $ unity copy of I1, 1536 um2 for matching
-XMn4c IO vbnc h4 VSS sky130_fd_pr__nfet_01v8 W=48 L=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ same as the diode cascode
+XMn4ca io_a gna h4 VSS sky130_fd_pr__nfet_01v8 W=48 L=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ same as the diode cascode, live with chop high
+XMn4cb io_b gnb h4 VSS sky130_fd_pr__nfet_01v8 W=48 L=1 ad=13.92 as=13.92 pd=96.58 ps=96.58 $ same as the diode cascode, live with chop low
 XMp2o e4 d2 VDD VDD sky130_fd_pr__pfet_01v8_lvt W=192 L=8 ad=55.68 as=55.68 pd=384.6 ps=384.6 $ unity copy of I2, 1536 um2 for matching
-XMp2oc IO vbpc e4 VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same as the load cascode
+XMp2oca io_a gpa e4 VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same as the load cascode, live with chop high
+XMp2ocb io_b gpb e4 VDD sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ same as the load cascode, live with chop low
 Cw_f1 f1 VSS 15f $ wire load estimate
-Cw_io IO VSS 20f $ wire load estimate
+Cw_io_a io_a VSS 20f $ wire load estimate
+Cw_io_b io_b VSS 20f $ wire load estimate
+
+* output steering at the cascode gates
+* The live cascode's gate takes its bias through a transmission gate and the idle one is held at
+* its rail, so the copies' drains keep their voltage at every chop edge.
+XMsna1 vbnc chop gna VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no DC
+XMsna2 vbnc chopb gna VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no DC
+XMsna0 gna chopb VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no DC
+XMsnb1 vbnc chopb gnb VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no DC
+XMsnb2 vbnc chop gnb VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no DC
+XMsnb0 gnb chop VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no DC
+XMspa1 vbpc chop gpa VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no DC
+XMspa2 vbpc chopb gpa VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no DC
+XMspa0 gpa chop VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no DC
+XMspb1 vbpc chopb gpb VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no DC
+XMspb2 vbpc chop gpb VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no DC
+XMspb0 gpb chopb VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries no DC
+Cw_gna gna VSS 5f $ wire load estimate
+Cw_gnb gnb VSS 5f $ wire load estimate
+Cw_gpa gpa VSS 5f $ wire load estimate
+Cw_gpb gpb VSS 5f $ wire load estimate
 .ends

@@ -54,6 +54,8 @@ Copies varied with output voltage
 V-to-I converter
 ~~~~~~~~~~~~~~~~
 
+The final copies of the output mirrors (XMn4 and XMp2o) each carry two cascodes, one to io_a and one to io_b. Chop steers them at their gates. The live cascode's gate takes vbnc or vbpc through a transmission gate of small kit switches and the idle one is held at its rail, so the copies' drains keep their voltage and their destination at every edge. With chop high, IO leaves as io_a. The offset loop through Cint has a zero-valued probe (Vprobe_int) between the integrator and the correction gate, and benches/rms_vi_offset_loop.sp measures its loop gain there on rms_afe with the control inputs held by kit cells. Its phase margin is 83.4° at worst (fast_hot, range B), with the crossing at 1.2 to 1.7 kHz. With the second cascodes in place every row of the block holds at the three corners (its own benches, schematic), apart from the mismatch row below. The output capacitance of the live output is 121 fF at worst (slow_cold).
+
 CMFB latched off
    Stage-1 loads at L = 4 against second-stage devices at L = 1 made stage 2 sink about three times its PMOS load, which held the gates at ground beyond the CMFB's reach (58 µA supply). Both stages now use L = 3 with a W ratio of 5/3.
 
@@ -93,8 +95,81 @@ Slow start of the offset loop
 Long tails broke the swing row at fast_hot
    Tails of 192/8 raised the fast_hot swing error to 1.61%. They were set back to 96/4, for 1.12%.
 
+Mismatch contributions
+   Each matched device's threshold was stepped by its own sigma, one at a time (tools/dcmatch.py with the rms_vi line of ``make dcmatch``: benches/rms_vi_gm.sp at tt, range A, chop high, schematic). The root sum of squares over the 70 devices predicts a sigma of 0.204 µA of DC at IO, the same as the first cut's 56 devices gave, since the steering switches carry no DC and the second cascodes copy no current. The row vi_io_dc_mismatch (0.2 µA at 3-sigma) stays missed at 0.61 µA. Chopping does not help it, because the DC follows the signal into whichever loop squares it. The next step would be about four times the area in the tails and the lvt PMOS loads and copies.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Devices
+        - Kind, W/L (µm)
+        - Sigma VT (mV)
+        - Change for one device
+        - Root sum of squares
+      * - XMtl1, XMtl2, tails
+        - nfet_01v8, 96/4
+        - 0.17
+        - ±0.081 µA
+        - 0.115 µA
+      * - XMp1, XMp2, diode loads
+        - pfet_01v8_lvt, 192/8
+        - 0.35
+        - ±0.068 µA
+        - 0.096 µA
+      * - XMp1o, XMp2o, output copies
+        - pfet_01v8_lvt, 192/8
+        - 0.35
+        - ±0.068 µA
+        - 0.096 µA
+      * - XMn3, XMn4, NMOS output mirror
+        - nfet_01v8, 192/8
+        - 0.09
+        - ±0.041 µA
+        - 0.058 µA
+      * - XMin1, XMin2, servo inputs
+        - pfet_01v8_lvt, 40/1
+        - 2.20
+        - ±0.039 µA
+        - 0.055 µA
+      * - XMax1, XMax2, offset-loop inputs
+        - nfet_01v8, 100/20
+        - 0.08
+        - ±0.029 µA
+        - 0.041 µA
+      * - 58 others
+        -
+        -
+        -
+        - 0.043 µA
+
 Squarer/divider
 ~~~~~~~~~~~~~~~
+
+The core has two identical loops, A and B, each at the first cut's signal-loop sizes with its own 290/8 PMOS unity mirror, and they share the M4-over-M6 stack. Chop exchanges their roles at every edge. With chop high, loop A takes io_a and squares the signal, loop B takes I_R, and reversal half 1 is the diode, and with chop low every role is swapped. Every steered current has one cascode per destination and is switched only at the cascode gates (Msw_* switches), so no drain moves at an edge. The NMOS gates are driven from ncs, an NMOS follower that also biases every NMOS array cascode, and the PMOS gates from pcs, an NMOS diode that also biases the loop mirrors' diode-side cascodes. The IFB array has 12 units of 16/16, I_R is 17 of them, and the Ib copy is one.
+
+The law error left after chopping is cancelled by two device ratios of each loop. M1 is 4 µm narrower than M2 (64/17 against 68/17), which moves the error by about 0.8% per µm at full scale and 0.25% per µm at a tenth, and M3 is 0.6 µm wider than M2, which adds about 1.35% for each 1% of width at every level. The table gives the chopped law error (benches/rms_sqdiv_law.sp, chop running, ten chop periods, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.1 of full scale
+     - 0.3 of full scale
+     - Full scale
+   * - tt
+     - −0.56%
+     - +0.87%
+     - +1.04%
+   * - slow_cold
+     - −1.11%
+     - +0.44%
+     - +0.75%
+   * - fast_hot
+     - −0.55%
+     - +1.14%
+     - +1.10%
+
+At 100 kHz and a tenth of full scale the error is −0.85% (tt), −1.41% (slow_cold) and −0.89% (fast_hot). The crest-factor-2.5 pulse train still reads −15.4 to −17.5% at a tenth and −1.8 to −4.0% at full scale, since the DC replica cannot stand in for pulses. The node A pole is 929 kHz at worst (fast_hot).
 
 Device-facts bench gave a negative K'
    ngspice's deriv returned a complex vector, so the slope search failed. The bench takes its real part.
@@ -106,13 +181,108 @@ M3 did not copy M2
    M3's drain sat at the mirror input, about 0.6 V above M2's, so I3/I2 was 1 to 9% high and moved with the signal, for +2.0% law error at full scale. Matched cascodes on M2, M3 and M6 from one bias (nlc) hold them at one VDS, and I3/I2 is now within 0.1% over ±4Ib.
 
 Cascode bias set wrong twice
-   Too low, nlc left M2 at 0.3 V while M1 ran at 0.6 V, so the law became uneven in the sign of Iin and the sinking replica picked that up (−1.26% at full scale). A narrow source then collapsed nlc and put M2 in triode (−12.6%). A 1/8 source and a 0.42/20 diode now give nlc near 0.92 V and 0.39 V on M2.
+   Too low, nlc left M2 at 0.3 V while M1 ran at 0.6 V, so the law became uneven in the sign of Iin and the sinking replica picked that up (−1.26% at full scale). A narrow source then collapsed nlc and put M2 in triode (−12.6%). A 1/8 source and a 0.42/20 diode then gave nlc near 0.92 V and 0.39 V on M2.
 
 M1 headroom short at slow_cold
-   With 230/12 PMOS mirror units M1 kept 22 mV at 4Ib. Units of 290/8 give 79 mV.
+   With 230/12 PMOS mirror units M1 kept 22 mV at 4Ib. Units of 290/8 gave 79 mV in the first cut, and the chopped core, with its narrower M1 and lower nlc, leaves 53 mV (benches/rms_sqdiv_headroom.sp, slow_cold).
 
 Node-A pole traded for area
-   400 µm² loop devices put the pole at 2.5 MHz. They were enlarged to 1,156 µm² for matching, which leaves the pole at 979 kHz at worst, above the 700 kHz budget.
+   400 µm² loop devices put the pole at 2.5 MHz. They were enlarged to 1,156 µm² for matching, which left the pole at 979 kHz at worst in the first cut. The steered I_R cascodes on node A bring it to 929 kHz (benches/rms_sqdiv_pole.sp, fast_hot), above the 700 kHz budget.
+
+Loop B's mirror shared the Ib source's nets
+   The first chopped netlist named loop B's mirror nodes xb and yb, which the Ib source already used, so Ib came out at a third of IFB and the law bench read −22% at a tenth of full scale (tt). The loop mirror nodes are now pga, pda and poa (and the same for B).
+
+Cascode biases collapsed at every chop edge
+   With the steered cascodes on the array bias ncas (0.5 µA) and the PMOS bias ib, each edge connected several picofarads of gate to them. ncas fell to 0.05 V and ib rose to 1.3 V, ISQ swung by up to 60 µA for about 2 µs, and the chop alone moved the law by −4.4% at a tenth and +6.2% at full scale (tt). The steered gates now take ncs from a 2 µA NMOS follower, which sources the charge, and pcs from a 2 µA NMOS diode, which sinks it, each with 1.8 pF of MIM, and the PMOS output cascodes went from 580/1 to 160/2. At a tenth of full scale (tt) the mean ISQ is now −4.0 nA with the chop running and −2.7 nA with it held high, so the edges cost 0.17% of reading.
+
+Reversal halves copied by role
+   The half that acts as the diode has its cascode's drain at nrev (0.39 to 0.53 V) and the output half at isq (0.85 V). With 40/4 units and 56/1 cascodes the output half ran 0.19% high, which reads −0.85% at full scale, and chopping keeps this error because it belongs to the role and not to the half. Units of 80/4 and cascodes of 160/4 cut it to −0.2% at both levels (tt).
+
+Loop mirrors copied by role
+   The output cascodes were narrower than the diode-side cascodes, so the output copies ran at a larger VDS, and the mirror ratio moved from +1.46% at a tenth to +0.66% at full scale. The signal's swing samples that slope and the replica does not, for −0.53% at a tenth (tt). The diode-side cascodes are now the same 160/2 devices on pcs, which leaves −0.11%.
+
+Law residue at a tenth of full scale
+   At an inversion coefficient near 1 the loop's squaring coefficient falls by 11% from zero to the sine's peak, which the DC replica does not sample, so the quasi-static law reads −1.9% at a tenth (DC sweep of loop A, tt). Loop devices of 60/20 and 52/20 changed this by less than 0.1% and left M1 with 25 mV and −4 mV at slow_cold, so the loop stays at 68/17. The skew of M1 alone could not centre the error, because it moves full scale three times as much as a tenth (W1 = 62 gave −2.0% at a tenth at slow_cold and +1.5% at full scale at fast_hot). A wider Mlc (0.84/20) lowers nlc to about 0.76 V, so M2c leaves deep triode at a tenth and I3/I2 falls from 1.17% to 0.15% there. M3 0.6 µm wider than M2 then lifts every level evenly.
+
+Law at 10 kHz read 1.1% higher than at 50 kHz
+   This was the bench, not the core. Ten chop periods hold only 6.1 input periods at 10 kHz, and the ripple at twice the input frequency left about 0.6% in the mean. A DC sweep of loop A gives a quasi-static law within 0.15% of the 50 kHz figure. The rows use 50 and 100 kHz only.
+
+Beat between the chop and the ripple
+   Each edge hands the signal to a loop whose node A sat at the replica's level, and the settling depends on the signal's phase at the edge. With a 50 kHz sine the sixth chop harmonic beats with the 100 kHz ripple, and the mean ISQ of single chop periods swings by ±35 nA (±5% of reading) at 1.7 kHz at a tenth (tt). Ten chop periods span about one beat, so the bench's mean holds, but a six-period window read +1.9% instead of −0.56%. The whole detector's loop filters the beat but does not remove it.
+
+Supply current of 162 µA at full scale
+   The full-size replica loop and its mirror add about 35 µA, and the steering levels 6 µA, so the block draws 160 µA at full scale at tt and 162 µA at fast_hot against the 125 µA row, which stays missed. The first cut, with its half-size replica, drew 124 µA.
+
+Power-down leak of 124 nA at fast_hot
+   With bias_en low, pcs sat at a diode level near 0.37 V while the idle PMOS cascode gates were held at VDD, so the supply stood across four off switches of L = 0.15, which leaked 124 nA at fast_hot (benches/rms_sqdiv_off.sp). In power-down pcs is now lifted to VDD and its diode opened, for 45 nA.
+
+Copies short of headroom at slow_cold
+   With pcs from a 1/2 diode the loop mirrors' output units kept only 38 mV over Vdsat at 4Ib (benches/rms_sqdiv_headroom.sp, slow_cold). A 1.5/2 diode lowers pcs and gives 74 mV, and the isq cascodes keep 172 mV at fast_hot.
+
+Mismatch of the chopped comparison
+   Under the 20 fixed-seed samples at a tenth of full scale (tt), the mean ISQ is −2.9 nA with a sigma of 3.1 nA with the chop running, and −8.9 nA with a sigma of 22.0 nA with the chop held high. The reading error then has a sigma of 0.44% (3-sigma from −1.74% to +0.91%) against 3.12% with the chop stopped and 8% in the first cut. The same seeds drew 0.59% before the two power-down switches of pcs were added, because every added device moves the draws, and the per-device run below predicts 0.57%. The row (±1.5%) stays missed. What chopping cannot cancel is left, which is the I_R:IFB array ratio and the M3:M2 copy of each loop. The copy's error is an odd term that a loop carries only while it is the replica.
+
+Mismatch contributions
+   Each matched device's threshold was stepped by its own sigma, one at a time (tools/dcmatch.py with the rms_sqdiv line of ``make dcmatch``: benches/rms_sqdiv_law.sp at tt, a tenth of full scale, 50 kHz, chop running, six chop periods, schematic). The run was made on commit efb6209, before the pcs diode was widened and its two power-down switches were added, and the root sum of squares over its 147 devices predicts a sigma of 0.57% of reading. Array units are grouped, with every copy counted. The same run on the first cut predicted 6.9%, led by the replica reversal (4.9% from its diode unit and 3.5% from its two output units) and the PMOS mirrors (1.2 to 1.7% a side). The six-period window catches part of the 1.7 kHz beat, which shifts every run alike, so the changes hold though the nominal does not.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Devices
+        - Kind, W/L (µm)
+        - Sigma VT (mV)
+        - Change for one device
+        - Root sum of squares
+      * - XMfb1 to XMfb12, IFB diode units
+        - nfet_01v8_lvt, 16/16
+        - 0.34
+        - −0.090%
+        - 0.311%
+      * - XMrs1 to XMrs17, I_R units
+        - nfet_01v8_lvt, 16/16
+        - 0.34
+        - +0.065%
+        - 0.268%
+      * - XM3a
+        - nfet_01v8_lvt, 68.6/17
+        - 0.16
+        - −0.228%
+        - 0.228%
+      * - XM2a
+        - nfet_01v8_lvt, 68/17
+        - 0.16
+        - +0.224%
+        - 0.224%
+      * - XM2b
+        - nfet_01v8_lvt, 68/17
+        - 0.16
+        - +0.143%
+        - 0.143%
+      * - XM3b
+        - nfet_01v8_lvt, 68.6/17
+        - 0.16
+        - −0.143%
+        - 0.143%
+      * - XMbd, Ib mirror diode
+        - pfet_01v8_lvt, 10/4
+        - 2.20
+        - −0.124%
+        - 0.124%
+      * - XMbo1 to XMbo12, Ib mirror units
+        - pfet_01v8_lvt, 10/4
+        - 2.20
+        - +0.010%
+        - 0.034%
+      * - XMcp1, Ib copy
+        - nfet_01v8_lvt, 16/16
+        - 0.34
+        - −0.028%
+        - 0.028%
+      * - 100 others, the loops' M1, mirrors and cascodes, the reversal and the switches
+        -
+        -
+        -
+        - 0.033%
 
 Averager
 ~~~~~~~~
@@ -167,6 +337,26 @@ Peaking in the scaler
 
 Power-down leaks of 0.14 µA at tt and 23 µA at fast_hot
    A floating node let the cascode bias branch conduct, and the averager's current had no path once the diode's cascode was off. Both nodes are now pulled down with EN low.
+
+Control logic
+~~~~~~~~~~~~~
+
+rms_ctrl drives one more output for the chopped squarer. While bias_en is high, chop toggles on every rising edge of CLK, so it is a registered square wave at 16.384 kHz with equal phases. It is cleared by reset and, through bias_en, by EN low, so the squarer always powers up in the phase with chop low. In arlen_rms the output leaves d_cosim like the others and reaches the analog net chop through a sky130_fd_sc_hd__buf_2, and chopb comes from a sky130_fd_sc_hd__inv_2 driven by chop. Each net carries a 40 fF wire-load estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Level while high
+     - Used by
+   * - chop
+     - Loop A squares the signal, loop B takes I_R, reversal half 1 is the diode, IO leaves as io_a
+     - rms_vi, rms_sqdiv
+   * - chopb
+     - The complement, from the kit inverter
+     - rms_vi, rms_sqdiv
+
+The AC benches hold chop high through the same kit cells, since the logic does not act in an AC analysis.
 
 Whole detector
 ~~~~~~~~~~~~~~

@@ -12,7 +12,8 @@ module rms_ctrl #(
     output logic bias_en,
     output logic rng_b,
     output logic boost,
-    output logic ready
+    output logic ready,
+    output logic chop
 );
 
   logic [1:0] en_sync;
@@ -54,6 +55,12 @@ module rms_ctrl #(
     end else if (count != 8'(ReadyCycles)) begin
       count_next = count + 8'd1;
     end
+  end
+
+  // toggle the chop on every rising edge while the bias is on
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) chop <= 1'b0;
+    else        chop <= bias_en_next && !chop;
   end
 
   // register every output so that no decode glitch reaches the analog nets
