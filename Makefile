@@ -26,16 +26,16 @@ bench: logic
 	signoff sim signoff/arlen_rms.toml rms_error --corner tt --samples 0 $(MAIN_AT)
 
 # step each device's threshold by its own sigma, one block at a time
-DCMATCH := $(PYTHON) tools/dcmatch.py signoff/arlen_rms.toml --label "make dcmatch" --jobs 8
+DCMATCH := $(PYTHON) tools/dcmatch.py signoff/arlen_rms.toml --label "make dcmatch" --jobs 4
 dcmatch: logic
 	$(DCMATCH) rms_sqdiv_law --block rms_sqdiv --path xdut --figure law_err_pct \
 		--at level=0.1 --at fin=50e3 --at pulse=0 --at chop=1 --at periods=6 --out build/dcmatch/rms_sqdiv
-	$(DCMATCH) rms_avg_gm --block rms_avg --path x1 \
-		--figure ifb_ratio_err_pct_tenth --figure ifb_ratio_err_pct_fs --out build/dcmatch/rms_avg_gm
+	$(DCMATCH) rms_avg_ratio --block rms_avg --path x1 \
+		--figure ifb_ratio_err_pct_tenth --figure ifb_ratio_err_pct_fs --out build/dcmatch/rms_avg_ratio
 	$(DCMATCH) rms_avg_delta --block rms_avg --path x1 --figure offset_pa --figure delta_pct \
 		--at level=0.1 --at boost_on=0 --out build/dcmatch/rms_avg_delta
 	$(DCMATCH) rms_gref_ref --block rms_gref --path x1 \
-		--figure scale_err_pct_tenth --figure scale_err_pct_fs --at vhold=0.9 --out build/dcmatch/rms_gref
+		--figure scale_err_pct_tenth --figure scale_err_pct_fs --figure iref_r_v --at vhold=0.9 --out build/dcmatch/rms_gref
 	$(DCMATCH) rms_vi_gm --block rms_vi --path x1 --figure io_dc_ua --at rng=0 --at chop=1 --out build/dcmatch/rms_vi
 	$(DCMATCH) rms_bias_copy --block rms_bias --path x1 --figure copy_err_gref_pct --out build/dcmatch/rms_bias
 

@@ -1,7 +1,8 @@
 rms_avg push-pull balance
 .param level=1
 .param boost_on=0
-.param iamp={3.536u*level}
+.param fsc=1
+.param iamp={3.536u*level*fsc}
 
 * supply, controls and bias
 Vdd VDD 0 {vdd}
@@ -12,8 +13,8 @@ Vboostb bstb 0 {vdd*(1-boost_on)}
 Iib ib 0 10u
 
 * neighbours
-Vifb ifb 0 0.7
-Viout iout 0 0.6
+Vifb ifb 0 0.9
+Viout iout 0 1.0
 
 * error current: rest, six periods of a 50 kHz square, DC push, DC pull
 Iin 0 nin PWL(0 0 20u 0 20.2u {iamp} 30u {iamp} 30.2u {-iamp} 40u {-iamp}
@@ -27,8 +28,19 @@ Bhold 0 isq I = (time < 1e-9) ? 2*({iamp} - i(viout)) : 0
 
 X1 VDD 0 isq ifb iout ib bst bstb en enb rms_avg
 
+* one string unit, since full scale follows 2/R of the string
+Vunit runit 0 1
+XRunit runit 0 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
+
 .control
 set num_threads=1
+
+* full scale at this corner, 3.536 uA at the typical unit of 4999.2 Ohm
+op
+let fscale = -4999.2*i(vunit)
+set fsv = $&fscale
+alterparam fsc = $fsv
+reset
 save v(isq) v(x1.vc) i(vin) @c.x1.xcint.c1[i]
 tran 20n 232u 0 20n
 

@@ -1,6 +1,7 @@
 rms_avg transconductor and loop time constant
 .param ben=1
 .param lev=1
+.param fsc=1
 
 * supply, controls and bias
 Vdd VDD 0 {vdd}
@@ -11,26 +12,37 @@ Vboostb bstb 0 {vdd}
 Iib ib 0 {10u*ben}
 
 * neighbours
-Vifb ifb 0 0.7
-Viout iout 0 0.6
+Vifb ifb 0 0.9
+Viout iout 0 1.0
 
 * bench loop: isq = 2*(target - Iout), the squarer's incremental gain
-Vtgt tgt 0 {3.536u*lev}
+Vtgt tgt 0 {3.536u*lev*fsc}
 Btgt tstep 0 V = v(tgt)*(1 + 0.05*(time > 50u))
 Bloop 0 isq I = 2*(v(tstep) - i(viout))
 
 X1 VDD 0 isq ifb iout ib bst bstb en enb rms_avg
 
+* one string unit, since full scale follows 2/R of the string
+Vunit runit 0 1
+XRunit runit 0 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
+
 .control
 set num_threads=1
+
+* full scale at this corner, 3.536 uA at the typical unit of 4999.2 Ohm
+op
+let fscale = -4999.2*i(vunit)
+echo "fs_scale = $&fscale"
+set fsv = $&fscale
+alterparam fsc = $fsv
 
 * transconductance and copy ratio around each level
 foreach level 0.1 1
   alterparam lev=$level
   reset
-  let vlo = $level*3.47e-6
-  let vhi = $level*3.60e-6
-  let vstep = $level*0.065e-6
+  let vlo = $level*3.47e-6*$fsv
+  let vhi = $level*3.601e-6*$fsv
+  let vstep = $level*0.065e-6*$fsv
   dc vtgt $&vlo $&vhi $&vstep
   let iout = i(viout)
   let ifb = i(vifb)
@@ -61,7 +73,7 @@ foreach level 0.1 1
   let i_63 = i_start + 0.632*(i_end - i_start)
   meas tran t_63 when iout=i_63 cross=1
   let tau = 1e3*(t_63 - 50u)
-  let settled = 100*(i_end/(1.05*$level*3.536e-6) - 1)
+  let settled = 100*(i_end/(1.05*$level*3.536e-6*$fsv) - 1)
   if $level = 1
     echo "tau_ms_fs = $&tau"
     echo "loop_error_pct_fs = $&settled"

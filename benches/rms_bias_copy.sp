@@ -11,7 +11,7 @@ X1 VDD 0 IBIAS en enb o1 o2 o3 o4 rms_bias
 Vo1 o1 0 0.45
 Vo2 o2 0 1.2
 Vo3 o3 0 0.8
-Vo4 o4 0 0.8
+Vo4 o4 0 0.45
 .param ben=1
 .control
 set num_threads=1

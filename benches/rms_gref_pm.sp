@@ -7,10 +7,14 @@ Iin 0 iavg 3.536u
 Vout IOUT 0 0.9
 X1 VDD 0 iavg ib IOUT en enb rms_gref
 
+* start the operating point on the high-current side, because ngspice's op can
+* otherwise settle with the start-up kick half on and the scale 7% low
+.nodeset v(x1.gbg)=0.5
+
 .control
 set num_threads=1
 op
-let iref_ua = 4e6*@m.x1.xmt3_0.msky130_fd_pr__nfet_01v8_lvt[id]
+let iref_ua = 1e6*(abs(@m.x1.xmbg_a0.msky130_fd_pr__pfet_01v8[id]) + abs(@m.x1.xmbg_a1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.x1.xmbg_b0.msky130_fd_pr__pfet_01v8[id]) + abs(@m.x1.xmbg_b1.msky130_fd_pr__pfet_01v8[id]))
 echo "pm_bench_iref_ua = $&iref_ua"
 
 * voltage injection through the cell's loop probe

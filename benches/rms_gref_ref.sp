@@ -15,6 +15,10 @@ Vout IOUT 0 {vhold}
 
 X1 VDD 0 iavg ib IOUT en enb rms_gref
 
+* start the operating point on the high-current side, because ngspice's op can
+* otherwise settle with the start-up kick half on and the scale 7% low
+.nodeset v(x1.gbg)=0.5
+
 * one string unit at the same corner
 Vunit runit 0 1
 XRunit runit 0 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
@@ -22,10 +26,12 @@ XRunit runit 0 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
 .control
 set num_threads=1
 
+* I_REF is the sum of the two bandgap branches, so the copy into the scaler counts as an error
+
 * a tenth of full scale
 op
 let r_unit = 1/(-i(vunit))
-let iref = 4*@m.x1.xmt3_0.msky130_fd_pr__nfet_01v8_lvt[id]
+let iref = abs(@m.x1.xmbg_a0.msky130_fd_pr__pfet_01v8[id]) + abs(@m.x1.xmbg_a1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.x1.xmbg_b0.msky130_fd_pr__pfet_01v8[id]) + abs(@m.x1.xmbg_b1.msky130_fd_pr__pfet_01v8[id])
 let ideal = 0.3536e-6*10e-6/iref
 let err_tenth = 100*(i(vout)/ideal - 1)
 let iref_ua = 1e6*iref
@@ -41,7 +47,7 @@ echo "v_iavg_tenth_v = $&v_iavg_tenth"
 alterparam iin=1.1u
 reset
 op
-let iref = 4*@m.x1.xmt3_0.msky130_fd_pr__nfet_01v8_lvt[id]
+let iref = abs(@m.x1.xmbg_a0.msky130_fd_pr__pfet_01v8[id]) + abs(@m.x1.xmbg_a1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.x1.xmbg_b0.msky130_fd_pr__pfet_01v8[id]) + abs(@m.x1.xmbg_b1.msky130_fd_pr__pfet_01v8[id])
 let ideal = 1.1e-6*10e-6/iref
 let err_mid = 100*(i(vout)/ideal - 1)
 echo "scale_err_pct_mid = $&err_mid"
@@ -50,7 +56,7 @@ echo "scale_err_pct_mid = $&err_mid"
 alterparam iin=3.536u
 reset
 op
-let iref = 4*@m.x1.xmt3_0.msky130_fd_pr__nfet_01v8_lvt[id]
+let iref = abs(@m.x1.xmbg_a0.msky130_fd_pr__pfet_01v8[id]) + abs(@m.x1.xmbg_a1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.x1.xmbg_b0.msky130_fd_pr__pfet_01v8[id]) + abs(@m.x1.xmbg_b1.msky130_fd_pr__pfet_01v8[id])
 let ideal = 3.536e-6*10e-6/iref
 let err_fs = 100*(i(vout)/ideal - 1)
 let idd = -1e6*i(vdd)

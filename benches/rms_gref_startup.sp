@@ -13,11 +13,11 @@ X1 VDD 0 iavg ib IOUT en enb rms_gref
 
 .control
 set num_threads=1
-save @m.x1.xmt3_0.msky130_fd_pr__nfet_01v8_lvt[id] i(vout) v(x1.gbg)
+save @m.x1.xmbg_a0.msky130_fd_pr__pfet_01v8[id] @m.x1.xmbg_a1.msky130_fd_pr__pfet_01v8[id] @m.x1.xmbg_b0.msky130_fd_pr__pfet_01v8[id] @m.x1.xmbg_b1.msky130_fd_pr__pfet_01v8[id] i(vout) v(x1.gbg)
 tran 20n 220u 0 20n
 
 * settling of I_REF to 1% after the enable
-let iref = 4*@m.x1.xmt3_0.msky130_fd_pr__nfet_01v8_lvt[id]
+let iref = abs(@m.x1.xmbg_a0.msky130_fd_pr__pfet_01v8[id]) + abs(@m.x1.xmbg_a1.msky130_fd_pr__pfet_01v8[id]) + abs(@m.x1.xmbg_b0.msky130_fd_pr__pfet_01v8[id]) + abs(@m.x1.xmbg_b1.msky130_fd_pr__pfet_01v8[id])
 meas tran iref_final avg iref from=200u to=220u
 let err = abs(iref/iref_final - 1)
 meas tran t_settle when err=0.01 cross=last

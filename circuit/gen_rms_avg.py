@@ -2,25 +2,32 @@
 """Averager netlist writer"""
 from netlist import add, mos, write
 
-UNITS_IN = 50
-BOOST = 7
-IFB_UNITS = 8
-IOUT_UNITS = 2
-RES_SEGMENTS = 4
-RGL = 105.0
-WG = 8.0
-LG = 1.0
+RATIO = 50
 DIV_TOP = 9
 DIV_BOTTOM = 8
-WPU = 1
-LPU = 4
-WPC = 40.0
-LPC = 4.0
+RES_SEGMENTS = 2
+RGL = 125.0
+WG = 64.0
+LG = 1.0
 WCN = 0.42
 LCN = 1.2
-WCP = 0.6
+WCP = 1.0
 LCP = 1.0
 
+# first stage, 1:1 at the follower current
+WPUSH, LPUSH = 80.0, 10.0
+WPULL, LPULL = 80.0, 20.0
+
+# inverting stage units, RATIO in and one out
+WPI, LPI = 30.0, 4.0
+WNI, LNI = 6.0, 16.0
+BOOST = 7
+
+# output copy units: in, to ifb, to iout
+WO, LO = 100.0, 12.0
+IN_UNITS = 4
+IFB_UNITS = 16
+IOUT_UNITS = 4
 
 
 def main():
@@ -43,10 +50,10 @@ def main():
     mos("Mdiv_sw", "ydiv_sw", "bias_enb", "VDD", "VDD", "pfet_01v8", 2, 0.5, "on-resistance under 0.3% of the upper leg")
 
     add()
-    add("* translinear bias string")
-    mos("Mq", "tln", "ib", "VDD", "VDD", "pfet_01v8_lvt", 0.42, 1.4, "about 1/50 of the bias, sets the conveyor quiescent")
-    mos("M1", "tln", "tln", "tly", "tly", "nfet_01v8_lvt", 10, 0.5, "copy of Mn, isolated p-well")
-    mos("M2", "tlp", "tlp", "tly", "tly", "pfet_01v8_lvt", 30, 0.5, "copy of Mp, own n-well")
+    add("* translinear bias string, three and seven times the followers, so they idle near 50 nA")
+    mos("Mq", "tln", "ib", "VDD", "VDD", "pfet_01v8_lvt", 0.42, 1.4, "about 1/40 of the bias, sets the conveyor quiescent through the string ratios")
+    mos("M1", "tln", "tln", "tly", "tly", "nfet_01v8_lvt", 60, 1, "three times Mn, isolated p-well")
+    mos("M2", "tlp", "tlp", "tly", "tly", "pfet_01v8_lvt", 280, 1, "seven times Mp, own n-well, the unequal ratios lift isq about 15 mV above tly for margin at 1.62 V")
     mos("Mq_snk", "tlp", "nbias", "VSS", "VSS", "nfet_01v8_lvt", 1, 4, "copy of Mnbias, returns Mq's current so the divider carries little")
     mos("Mtln_off", "tln", "bias_enb", "VSS", "VSS", "nfet_01v8", 0.42, 0.5, "holds Mn off in power-down")
     mos("Mtlp_off", "tlp", "bias_enb", "VSS", "VSS", "nfet_01v8", 0.42, 0.5, "pulls the string low with tly, so no well diode is forward biased in power-down")
@@ -60,72 +67,74 @@ def main():
     mos("Mnbias", "nbias", "nbias", "VSS", "VSS", "nfet_01v8_lvt", 1, 4, "diode")
     mos("Mnbias_off", "nbias", "bias_enb", "VSS", "VSS", "nfet_01v8", 0.42, 0.5, "power-down")
 
+    add()
     add("* cascode bias")
     mos("Mcn_src", "vcn", "ib", "VDD", "VDD", "pfet_01v8_lvt", 0.42, 1.4, "same as Mq")
     mos("Mcn", "vcn", "vcn", "VSS", "VSS", "nfet_01v8_lvt", WCN, LCN, "sized so the unit VDS is about 0.15 V")
     mos("Mcp_snk", "vcp", "nbias", "VSS", "VSS", "nfet_01v8_lvt", 1, 4, "copy of Mnbias")
     mos("Mcp", "vcp", "vcp", "VDD", "VDD", "pfet_01v8_lvt", WCP, LCP, "sized so the unit VDS is about 0.15 V")
+    mos("Mcp1_snk", "vcp1", "nbias", "VSS", "VSS", "nfet_01v8_lvt", 1, 4, "copy of Mnbias")
+    mos("Mcp1", "vcp1", "vcp1", "VDD", "VDD", "pfet_01v8_lvt", 0.42, 4, "long, lower than vcp so the pull pair keeps its VSD at the error current peaks")
+    mos("Mvcp1_off", "vcp1", "bias_en", "VDD", "VDD", "pfet_01v8", 0.42, 0.5, "power-down")
+    add("Cw_vcp1 vcp1 VSS 10f $ wire load estimate")
     mos("Mvcn_off", "vcn", "bias_enb", "VSS", "VSS", "nfet_01v8", 0.42, 0.5, "power-down")
     mos("Mvcp_off", "vcp", "bias_en", "VDD", "VDD", "pfet_01v8", 0.42, 0.5, "power-down")
     add("Cw_vcn vcn VSS 10f $ wire load estimate")
     add("Cw_vcp vcp VSS 10f $ wire load estimate")
 
+    add()
     add("* class-AB input followers")
-    mos("Mn", "gpull", "tln", "isq", "isq", "nfet_01v8_lvt", 10, 0.5, "pull half, isolated p-well with source-tied body")
-    mos("Mp", "gpush", "tlp", "isq", "isq", "pfet_01v8_lvt", 30, 0.5, "push half, own n-well with source-tied body")
+    mos("Mn", "gpull", "tln", "isq", "isq", "nfet_01v8_lvt", 20, 1, "pull half, isolated p-well with source-tied body, wide so it stays weakly inverted at full scale")
+    mos("Mp", "gpush", "tlp", "isq", "isq", "pfet_01v8_lvt", 40, 1, "push half, own n-well with source-tied body, wide so it stays weakly inverted at full scale")
     add("Cw_isq isq VSS 30f $ wire load estimate")
 
     add()
-    add("* push mirror input array")
-    for i in range(UNITS_IN):
-        mos(f"Mpush_in{i}", f"npush_in{i}", "gpush", "VSS", "VSS", "nfet_01v8_lvt", 1, 4, "unit, 50 in parallel for k = 1/50")
-        mos(f"Mpush_inc{i}", "gpush", "vcn", f"npush_in{i}", "VSS", "nfet_01v8_lvt", 4, 4, "unit cascode, same VDS as the output leg")
+    add("* push half, 1:1 into the PMOS inverting stage")
+    mos("Mpush_in", "npush_in", "gpush", "VSS", "VSS", "nfet_01v8_lvt", WPUSH, LPUSH, "diode through its cascode, area for matching")
+    mos("Mpush_inc", "gpush", "vcn", "npush_in", "VSS", "nfet_01v8_lvt", 100, 1, "cascode, same VDS as the output, wide for the error current peaks")
+    mos("Mpush_out", "npush", "gpush", "VSS", "VSS", "nfet_01v8_lvt", WPUSH, LPUSH, "twin of Mpush_in")
+    mos("Mpush_cas", "gpi", "vcn", "npush", "VSS", "nfet_01v8_lvt", 100, 1, "cascode")
     mos("Mpush_off", "gpush", "bias_enb", "VSS", "VSS", "nfet_01v8", 0.42, 0.5, "power-down")
-    add("Cw_gpush gpush VSS 40f $ wire load estimate")
+    add("Cw_gpush gpush VSS 20f $ wire load estimate")
 
     add()
-    add("* pull mirror input array")
-    for i in range(UNITS_IN):
-        mos(f"Mpull_in{i}", f"npull_in{i}", "gpull", "VDD", "VDD", "pfet_01v8_lvt", WPU, LPU, "unit, 50 in parallel for k = 1/50")
-        mos(f"Mpull_inc{i}", "gpull", "vcp", f"npull_in{i}", "VDD", "pfet_01v8_lvt", WPC, LPC, "unit cascode, same VDS as the output leg")
+    add("* pull half, 1:1 into the NMOS inverting stage")
+    mos("Mpull_in", "npull_in", "gpull", "VDD", "VDD", "pfet_01v8_lvt", WPULL, LPULL, "diode through its cascode, area for matching")
+    mos("Mpull_inc", "gpull", "vcp1", "npull_in", "VDD", "pfet_01v8_lvt", 200, 1, "cascode, same VDS as the output, wide for the error current peaks")
+    mos("Mpull_out", "npull", "gpull", "VDD", "VDD", "pfet_01v8_lvt", WPULL, LPULL, "twin of Mpull_in")
+    mos("Mpull_cas", "gni", "vcp1", "npull", "VDD", "pfet_01v8_lvt", 200, 1, "cascode")
     mos("Mpull_off", "gpull", "bias_en", "VDD", "VDD", "pfet_01v8", 0.42, 0.5, "power-down")
-    add("Cw_gpull gpull VSS 40f $ wire load estimate")
-
-    add("* scaled outputs")
-    mos("Mpush_out", "npush", "gpush", "VSS", "VSS", "nfet_01v8_lvt", 1, 4, "unit")
-    mos("Mpush_cas", "gpi", "vcn", "npush", "VSS", "nfet_01v8_lvt", 4, 4, "unit cascode")
-    mos("Mpull_out", "npull", "gpull", "VDD", "VDD", "pfet_01v8_lvt", WPU, LPU, "unit")
-    mos("Mpull_cas", "gni", "vcp", "npull", "VDD", "pfet_01v8_lvt", WPC, LPC, "unit cascode")
+    add("Cw_gpull gpull VSS 20f $ wire load estimate")
 
     add()
-    add("* push inverter, PMOS 1:1 into VC")
-    mos("Mpi_in", "npi_in", "gpi", "VDD", "VDD", "pfet_01v8_lvt", WPU, LPU, "unit")
-    mos("Mpi_inc", "gpi", "vcp", "npi_in", "VDD", "pfet_01v8_lvt", WPC, LPC, "unit cascode")
-    mos("Mpi_out", "npi", "gpi", "VDD", "VDD", "pfet_01v8_lvt", WPU, LPU, "unit")
-    mos("Mpi_cas", "vc", "vcp", "npi", "VDD", "pfet_01v8_lvt", WPC, LPC, "unit cascode")
+    add(f"* push inverting stage, {RATIO} units in and one into VC")
+    for i in range(RATIO):
+        mos(f"Mpi_in{i}", "npi_in", "gpi", "VDD", "VDD", "pfet_01v8", WPI, LPI, "unit, standard VT since gpi has room, for matching")
+    mos("Mpi_inc", "gpi", "vcp", "npi_in", "VDD", "pfet_01v8_lvt", 800, 4, f"cascode of the {RATIO} units, same density as Mpi_cas")
+    mos("Mpi_out", "npi", "gpi", "VDD", "VDD", "pfet_01v8", WPI, LPI, "unit")
+    mos("Mpi_cas", "vc", "vcp", "npi", "VDD", "pfet_01v8_lvt", 16, 4, "cascode, wide so the unit keeps its VSD at the error current peaks")
     mos("Mpi_off", "gpi", "bias_en", "VDD", "VDD", "pfet_01v8", 0.42, 2, "power-down, long for low leakage at 70 C")
-    add("Cw_gpi gpi VSS 10f $ wire load estimate")
+    add("Cw_gpi gpi VSS 40f $ wire load estimate")
 
     add()
-    add("* pull inverter, NMOS 1:1 out of VC")
-    mos("Mni_in", "nni_in", "gni", "VSS", "VSS", "nfet_01v8_lvt", 1, 4, "unit")
-    mos("Mni_inc", "gni", "vcn", "nni_in", "VSS", "nfet_01v8_lvt", 4, 4, "unit cascode")
-    mos("Mni_out", "nni", "gni", "VSS", "VSS", "nfet_01v8_lvt", 1, 4, "unit")
-    mos("Mni_cas", "vc", "vcn", "nni", "VSS", "nfet_01v8_lvt", 4, 4, "unit cascode")
+    add(f"* pull inverting stage, {RATIO} units in and one out of VC")
+    for i in range(RATIO):
+        mos(f"Mni_in{i}", "nni_in", "gni", "VSS", "VSS", "nfet_01v8", WNI, LNI, "unit, standard VT for matching")
+    mos("Mni_inc", "gni", "vcn", "nni_in", "VSS", "nfet_01v8_lvt", 400, 4, f"cascode of the {RATIO} units, same density as Mni_cas")
+    mos("Mni_out", "nni", "gni", "VSS", "VSS", "nfet_01v8", WNI, LNI, "unit")
+    mos("Mni_cas", "vc", "vcn", "nni", "VSS", "nfet_01v8_lvt", 8, 4, "cascode, wide so the unit keeps its VDS at the error current peaks")
     mos("Mni_off", "gni", "bias_enb", "VSS", "VSS", "nfet_01v8", 0.42, 2, "power-down, long for low leakage at 70 C")
-    add("Cw_gni gni VSS 10f $ wire load estimate")
+    add("Cw_gni gni VSS 40f $ wire load estimate")
 
     add()
-    add("* boost legs")
+    add("* boost legs, seven units each, whose ratio need not be exact")
     mos("Mbp_top", "tbp", "boostb", "VDD", "VDD", "pfet_01v8", 8, 0.5, "source switch, keeps the inverter gate line free of leakage")
-    for i in range(BOOST):
-        mos(f"Mbp{i}", f"nbp{i}", "gpi", "tbp", "VDD", "pfet_01v8_lvt", WPU, LPU, "unit")
-        mos(f"Mbp_cas{i}", "sbp", "vcp", f"nbp{i}", "VDD", "pfet_01v8_lvt", WPC, LPC, "unit cascode")
+    mos("Mbp", "nbp", "gpi", "tbp", "VDD", "pfet_01v8", BOOST * WPI, LPI, "seven units in one device")
+    mos("Mbp_cas", "sbp", "vcp", "nbp", "VDD", "pfet_01v8_lvt", BOOST * 16, 4, "cascode")
     mos("Mbp_sw", "vc", "boostb", "sbp", "VDD", "pfet_01v8", 0.42, 0.5, "opens the leg at VC, standard VT for low leakage")
     mos("Mbn_bot", "tbn", "boost", "VSS", "VSS", "nfet_01v8", 4, 0.5, "source switch, keeps the inverter gate line free of leakage")
-    for i in range(BOOST):
-        mos(f"Mbn{i}", f"nbn{i}", "gni", "tbn", "VSS", "nfet_01v8_lvt", 1, 4, "unit")
-        mos(f"Mbn_cas{i}", "sbn", "vcn", f"nbn{i}", "VSS", "nfet_01v8_lvt", 4, 4, "unit cascode")
+    mos("Mbn", "nbn", "gni", "tbn", "VSS", "nfet_01v8", BOOST * WNI, LNI, "seven units in one device")
+    mos("Mbn_cas", "sbn", "vcn", "nbn", "VSS", "nfet_01v8_lvt", BOOST * 8, 4, "cascode")
     mos("Mbn_sw", "vc", "boost", "sbn", "VSS", "nfet_01v8", 0.42, 0.5, "opens the leg at VC, standard VT for low leakage")
 
     add("* integrating capacitor")
@@ -140,7 +149,7 @@ def main():
         nxt = "VSS" if seg == RES_SEGMENTS - 1 else f"rg{seg}"
         add(f"XRg{seg} {node} {nxt} VSS sky130_fd_pr__res_high_po w=0.35 l={RGL:g} $ degeneration, sets G_o")
         node = nxt
-    mos("Mg", "gq", "vc", "sg", "sg", "nfet_01v8_lvt", WG, LG, "isolated p-well with source-tied body, so VC stays below VDD - 0.3 V at slow_cold")
+    mos("Mg", "gq", "vc", "sg", "sg", "nfet_01v8_lvt", WG, LG, "isolated p-well with source-tied body, wide for a low VDS at full scale")
     add("Cw_sg sg VSS 10f $ wire load estimate")
 
     add("* output cascode bias")
@@ -149,15 +158,16 @@ def main():
     mos("Mvcq_off", "vcq", "bias_en", "VDD", "VDD", "pfet_01v8", 0.42, 0.5, "power-down")
 
     add()
-    add(f"* output mirror, one unit in, {IFB_UNITS} to ifb and {IOUT_UNITS} to iout")
-    mos("Mo_in", "no_in", "gq", "VDD", "VDD", "pfet_01v8_lvt", 4, 2, "unit")
-    mos("Mo_in_cas", "gq", "vcq", "no_in", "VDD", "pfet_01v8_lvt", 4, 1, "cascode, matches the unit VDS to the outputs")
+    add(f"* output mirror, {IN_UNITS} units in, {IFB_UNITS} to ifb and {IOUT_UNITS} to iout")
+    for i in range(IN_UNITS):
+        mos(f"Mo_in{i}", "no_in", "gq", "VDD", "VDD", "pfet_01v8_lvt", WO, LO, "unit, area for the IFB to Iout ratio, wide for a low VSG at slow_cold")
+    mos("Mo_in_cas", "gq", "vcq", "no_in", "VDD", "pfet_01v8_lvt", 2 * IN_UNITS, 1, "cascode, matches the unit VSD to the outputs")
     for i in range(IFB_UNITS):
-        mos(f"Mo_fb{i}", f"no_fb{i}", "gq", "VDD", "VDD", "pfet_01v8_lvt", 4, 2, "unit")
-        mos(f"Mo_fb_cas{i}", "ifb", "vcq", f"no_fb{i}", "VDD", "pfet_01v8_lvt", 4, 1, "cascode")
+        mos(f"Mo_fb{i}", "no_fb", "gq", "VDD", "VDD", "pfet_01v8_lvt", WO, LO, "unit")
+    mos("Mo_fb_cas", "ifb", "vcq", "no_fb", "VDD", "pfet_01v8_lvt", 2 * IFB_UNITS, 1, "cascode")
     for i in range(IOUT_UNITS):
-        mos(f"Mo_out{i}", f"no_out{i}", "gq", "VDD", "VDD", "pfet_01v8_lvt", 4, 2, "unit")
-        mos(f"Mo_out_cas{i}", "iout", "vcq", f"no_out{i}", "VDD", "pfet_01v8_lvt", 4, 1, "cascode")
+        mos(f"Mo_out{i}", "no_out", "gq", "VDD", "VDD", "pfet_01v8_lvt", WO, LO, "unit")
+    mos("Mo_out_cas", "iout", "vcq", "no_out", "VDD", "pfet_01v8_lvt", 2 * IOUT_UNITS, 1, "cascode")
     mos("Mgq_off", "gq", "bias_en", "VDD", "VDD", "pfet_01v8", 0.42, 0.5, "power-down")
     add("Cw_gq gq VSS 20f $ wire load estimate")
     add("Cw_ifb ifb VSS 30f $ wire load estimate")

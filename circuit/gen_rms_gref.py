@@ -2,25 +2,38 @@
 """Gain reference netlist writer"""
 from netlist import add, mos, write
 
-R2_UNITS = 49
+R2_UNITS = 50
 R1_UNITS = 5
 Q2_COUNT = 8
 LVCP = 6.0
-LVCN = 1.5
 CC = 70.0
-TW = 100.0
-CW = 20.0
-CL = 2.0
-LVCO = 5.0
+CF = 160.0
 ICL = 4.0
 LVCT = 6.0
 CTL = 4.0
 WVCN = 0.42
+LVCN = 1.5
 WVCO = 0.5
-OW = 64.0
-OL = 8.0
+LVCO = 5.0
+
+# pfet_01v8 copy unit of 2.5 uA, for the IBIAS copy and the bandgap branches
+PW = 140.0
+PL = 11.0
+IB_UNITS = 4
+COPY_UNITS = 2
+BG_UNITS = 2
+
+# translinear unit, nfet_01v8 in an isolated p-well
+TW = 100.0
+TL = 10.0
+T_UNITS = 4
+
+# output mirror
+OW = 240.0
+OL = 20.0
 OCW = 64.0
 OCL = 2.0
+O_UNITS = 2
 
 
 
@@ -38,16 +51,16 @@ def main():
     add(".subckt rms_gref VDD VSS iavg ib IOUT bias_en bias_enb")
 
     add()
-    add("* bias input, two units in parallel")
-    for i in range(2):
-        mos(f"Mib{i}", f"nib{i}", "ib", "VDD", "VDD", "pfet_01v8_lvt", 8, 2, "unit, 5 uA")
+    add(f"* bias input, {IB_UNITS} units in parallel")
+    for i in range(IB_UNITS):
+        mos(f"Mib{i}", f"nib{i}", "ib", "VDD", "VDD", "pfet_01v8", PW, PL, "copy unit, standard VT for matching, ib still clears the bias sink at 1.62 V")
         mos(f"Mib_cas{i}", "ib", "vcpg", f"nib{i}", "VDD", "pfet_01v8_lvt", 8 * ICL, ICL, "unit cascode, long so te and ib swings barely move the copy")
     mos("Mib_off", "ib", "bias_en", "VDD", "VDD", "pfet_01v8", 0.42, 1, "pulls the bias gate up in power-down")
     add("Cw_ib ib VSS 20f $ wire load estimate")
 
     add()
     add("* sink and cascode bias")
-    mos("Mnb_src", "nb", "ib", "VDD", "VDD", "pfet_01v8_lvt", 1, 4, "about 0.4 uA, not critical")
+    mos("Mnb_src", "nb", "ib", "VDD", "VDD", "pfet_01v8", 8, 8, "about 0.2 uA, not critical")
     mos("Mnb", "nb", "nb", "VSS", "VSS", "nfet_01v8_lvt", 1, 4, "diode")
     mos("Mnb_off", "nb", "bias_enb", "VSS", "VSS", "nfet_01v8", 0.42, 1, "power-down")
     mos("Mvcp_snk", "vcpg", "nb", "VSS", "VSS", "nfet_01v8_lvt", 1, 4, "copy of Mnb")
@@ -58,8 +71,9 @@ def main():
     add()
     add("* bandgap branch sources")
     for name, node in (("a", "bga"), ("b", "bgb"), ("r", "f")):
-        mos(f"Mbg_{name}", f"nbg_{name}", "gbg", "VDD", "VDD", "pfet_01v8_lvt", 8, 2, "unit, 5 uA")
-        mos(f"Mbg_{name}_cas", node, "vcpg", f"nbg_{name}", "VDD", "pfet_01v8_lvt", 8, 1, "unit cascode")
+        for i in range(BG_UNITS):
+            mos(f"Mbg_{name}{i}", f"nbg_{name}{i}", "gbg", "VDD", "VDD", "pfet_01v8", PW, PL, "copy unit, the r branch sets the scaler's I_REF")
+            mos(f"Mbg_{name}_cas{i}", node, "vcpg", f"nbg_{name}{i}", "VDD", "pfet_01v8_lvt", 8 * ICL, ICL, "unit cascode")
     mos("Mgbg_off", "gbg", "bias_en", "VDD", "VDD", "pfet_01v8", 0.42, 1, "stops the bandgap in power-down")
     add("Cw_gbg gbg VSS 20f $ wire load estimate")
 
@@ -76,11 +90,11 @@ def main():
 
     add()
     add("* bandgap amplifier")
-    mos("Mamp_tail", "atail", "nb", "VSS", "VSS", "nfet_01v8_lvt", 1, 4, "copy of Mnb")
-    mos("Mamp_a", "amir", "bgb", "atail", "VSS", "nfet_01v8_lvt", 4, 1, "input, non-inverting side")
-    mos("Mamp_b", "oa", "bga", "atail", "VSS", "nfet_01v8_lvt", 4, 1, "input, inverting side")
-    mos("Mamp_ma", "amir", "amir", "VDD", "VDD", "pfet_01v8_lvt", 1, 6, "mirror load, same VSG as the branch units so the output sits at the diode voltage")
-    mos("Mamp_mb", "oa", "amir", "VDD", "VDD", "pfet_01v8_lvt", 1, 6, "mirror load")
+    mos("Mamp_tail", "atail", "nb", "VSS", "VSS", "nfet_01v8_lvt", 20, 4, "twenty times Mnb, about 4 uA, so the output slews the large branch gates within the start-up time")
+    mos("Mamp_a", "amir", "bgb", "atail", "VSS", "nfet_01v8_lvt", 20, 20, "input, non-inverting side, large since its offset over R1 adds to I_REF")
+    mos("Mamp_b", "oa", "bga", "atail", "VSS", "nfet_01v8_lvt", 20, 20, "input, inverting side")
+    mos("Mamp_ma", "amir", "amir", "VDD", "VDD", "pfet_01v8", 120, 12, "mirror load, same kind and density as the branch units so the output rests at their gate voltage")
+    mos("Mamp_mb", "oa", "amir", "VDD", "VDD", "pfet_01v8", 120, 12, "mirror load")
     add(f"XCc oa VDD sky130_fd_pr__cap_mim_m3_1 w={CC:g} l={CC:g} $ dominant pole, returned to VDD with the gates")
     add("* loop probe: both sources are zero, so this is a wire unless an AC bench drives them")
     add("Vprobe_bg gbg oa DC 0")
@@ -89,8 +103,8 @@ def main():
 
     add()
     add("* start-up")
-    mos("Msu_sense", "su_s", "gbg", "VDD", "VDD", "pfet_01v8_lvt", 1, 8, "senses bandgap current")
-    mos("Msu_pd", "su_s", "nb", "VSS", "VSS", "nfet_01v8_lvt", 0.42, 20, "weak pull-down, about 30 nA, well below the sense current")
+    mos("Msu_sense", "su_s", "gbg", "VDD", "VDD", "pfet_01v8", 3, 2, "senses bandgap current, about 0.27 uA when running at tt")
+    mos("Msu_pd", "su_s", "nb", "VSS", "VSS", "nfet_01v8_lvt", 1, 4, "copy of Mnb, about 0.2 uA, so the kick holds until the branches carry about 3.5 uA and the transistors conduct")
     mos("Msu_pu", "su_s", "bias_en", "VDD", "VDD", "pfet_01v8", 0.42, 1, "holds the start-up off in power-down")
     mos("Msu_invp", "su_k", "su_s", "VDD", "VDD", "pfet_01v8", 0.42, 1, "inverter")
     mos("Msu_invn", "su_k", "su_s", "VSS", "VSS", "nfet_01v8", 0.42, 1, "inverter")
@@ -99,49 +113,55 @@ def main():
 
     add()
     add("* translinear scaler, isolated p-wells with source-tied bodies")
-    for i in range(2):
-        mos(f"Mt1_{i}", f"nt1_{i}", "iavg", "tr", "tr", "nfet_01v8_lvt", TW, 8, "Iavg input, weak inversion, long against DIBL")
-        mos(f"Mt1c_{i}", "iavg", "vcn", f"nt1_{i}", "tr", "nfet_01v8_lvt", CW, CL, "cascode, gives Mt1 the VDS of Mt4")
-        mos(f"Mt4_{i}", f"nt4_{i}", "te", "tr", "tr", "nfet_01v8_lvt", TW, 8, "output, weak inversion")
-        mos(f"Mt4c_{i}", "go", "vcn", f"nt4_{i}", "tr", "nfet_01v8_lvt", CW, CL, "cascode, twin of Mt1c")
-    for i in range(2):
-        mos(f"Mt2_{i}", f"nt2_{i}", "te", "tc", "tc", "nfet_01v8_lvt", 100, 2, "carries IBIAS/4, short to keep its inversion level near that of Mt1 and Mt4")
+    for i in range(T_UNITS):
+        mos(f"Mt1_{i}", f"nt1_{i}", "iavg", "tr", "tr", "nfet_01v8", TW, TL, "Iavg input, weak inversion, area for matching")
+        mos(f"Mt1c_{i}", "iavg", "vcn", f"nt1_{i}", "tr", "nfet_01v8_lvt", 20, 2, "cascode, gives Mt1 the VDS of Mt4")
+        mos(f"Mt4_{i}", f"nt4_{i}", "te", "tr", "tr", "nfet_01v8", TW, TL, "output, weak inversion")
+        mos(f"Mt4c_{i}", "go", "vcn", f"nt4_{i}", "tr", "nfet_01v8_lvt", 20, 2, "cascode, twin of Mt1c")
+    for i in range(T_UNITS):
+        mos(f"Mt2_{i}", f"nt2_{i}", "te", "tc", "tc", "nfet_01v8", TW, TL, "carries IBIAS/2 in all, same unit as Mt1 and Mt4")
         mos(f"Mt2c_{i}", "te", "vct", f"nt2_{i}", "tc", "nfet_01v8_lvt", 20, CTL, "cascode, same VDS as Mt3")
-        mos(f"Mt3_{i}", f"nt3_{i}", "iavg", "tc", "tc", "nfet_01v8_lvt", 100, 2, "carries I_REF/4, twin of Mt2")
+        mos(f"Mt3_{i}", f"nt3_{i}", "iavg", "tc", "tc", "nfet_01v8", TW, TL, "carries I_REF/2 in all, twin of Mt2")
         mos(f"Mt3c_{i}", "f", "vct", f"nt3_{i}", "tc", "nfet_01v8_lvt", 20, CTL, "cascode, same VDS as Mt2")
     mos("Mtr", "tr", "tr", "VSS", "VSS", "nfet_01v8_lvt", 40, 0.5, "lifts the common source of Mt1 and Mt4 so tc stays above VSS")
-    mos("Msink", "tc", "f", "VSS", "VSS", "nfet_01v8_lvt", 2, 4, "servo, in triode at low Iavg, sized so f clears both the Mt3c cascodes and the Mbg_r sources at 1.62 V")
-    mos("Mvct_src", "vct", "ib", "VDD", "VDD", "pfet_01v8_lvt", 1, 4, "about 0.4 uA")
+    add("* servo loop probe, a wire unless an AC bench drives it")
+    add("Vprobe_sv fg f DC 0")
+    add("Iprobe_sv VSS fg DC 0")
+    mos("Msink", "tc", "fg", "VSS", "VSS", "nfet_01v8_lvt", 2, 4, "servo, in triode at low Iavg, sized so f clears both the Mt3c cascodes and the Mbg_r sources at 1.62 V")
+    mos("Mvct_src", "vct", "ib", "VDD", "VDD", "pfet_01v8", 8, 8, "about 0.2 uA")
     mos("Mvct", "vct", "vct", "tc", "tc", "nfet_01v8_lvt", 0.42, LVCT, "rides on tc, sets the Mt2 and Mt3 VDS near 0.18 V")
     mos("Mf_off", "f", "bias_enb", "VSS", "VSS", "nfet_01v8", 0.42, 1, "power-down")
     mos("Mvct_off", "vct", "bias_enb", "VSS", "VSS", "nfet_01v8", 0.42, 1, "power-down")
     mos("Miavg_off", "iavg", "bias_enb", "VSS", "VSS", "nfet_01v8", 0.42, 2, "sinks any averager current in power-down, since Mt1c is then off")
     mos("Mte_off", "te", "bias_enb", "VSS", "VSS", "nfet_01v8", 0.42, 1, "power-down, te would float and let Mt5 conduct")
-    add("XCf f VSS sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ about 6 pF, keeps the servo crossover below the tc pole")
+    add(f"XCf f VSS sky130_fd_pr__cap_mim_m3_1 w={CF:g} l={CF:g} $ dominant pole of the servo, below the tc pole of the large translinear units")
     add("Cw_f f VSS 10f $ wire load estimate")
     add("Cw_tc tc VSS 20f $ wire load estimate")
     add("Cw_tr tr VSS 20f $ wire load estimate")
 
+    add()
     add("* IBIAS/2 into the scaler")
-    mos("Mcopy", "ncopy", "ib", "VDD", "VDD", "pfet_01v8_lvt", 8, 2, "unit")
-    mos("Mcopy_cas", "te", "vcpg", "ncopy", "VDD", "pfet_01v8_lvt", 8 * ICL, ICL, "unit cascode, long so te and ib swings barely move the copy")
+    for i in range(COPY_UNITS):
+        mos(f"Mcopy{i}", f"ncopy{i}", "ib", "VDD", "VDD", "pfet_01v8", PW, PL, "copy unit")
+        mos(f"Mcopy_cas{i}", "te", "vcpg", f"ncopy{i}", "VDD", "pfet_01v8_lvt", 8 * ICL, ICL, "unit cascode, long so te and ib swings barely move the copy")
 
     add()
     add("* cascode bias for the scaler")
-    mos("Mvcn_src", "vcn", "ib", "VDD", "VDD", "pfet_01v8_lvt", 1, 4, "about 0.4 uA")
+    mos("Mvcn_src", "vcn", "ib", "VDD", "VDD", "pfet_01v8", 8, 8, "about 0.2 uA")
     mos("Mvcn", "vcn", "vcn", "tr", "tr", "nfet_01v8_lvt", WVCN, LVCN, "rides on tr, sets the Mt1 and Mt4 VDS between 0.1 and 0.2 V")
     mos("Mvcn_off", "vcn", "bias_enb", "VSS", "VSS", "nfet_01v8", 0.42, 1, "power-down")
     add("Cw_vcn vcn VSS 10f $ wire load estimate")
 
     add()
     add("* output mirror, low-voltage cascode")
-    mos("Mt5", "vco", "te", "tr", "tr", "nfet_01v8_lvt", 25, 8, "copy of Mt4 at an eighth, so the cascode bias follows IOUT")
+    mos("Mt5", "vco", "te", "tr", "tr", "nfet_01v8", TW / 2, TL, "half a unit against four, so the cascode bias follows IOUT at an eighth")
     mos("Mvco", "vco", "vco", "VDD", "VDD", "pfet_01v8_lvt", WVCO, LVCO, "runs denser than the cascodes, keeps the mirror VSD near 0.15 V at every level")
     mos("Mvco_off", "vco", "bias_en", "VDD", "VDD", "pfet_01v8", 0.42, 1, "power-down")
-    mos("Mo_in", "nmi", "go", "VDD", "VDD", "pfet_01v8_lvt", OW, OL, "mirror input")
-    mos("Mo_inc", "go", "vco", "nmi", "VDD", "pfet_01v8_lvt", OCW, OCL, "cascode, wide for a low VSD at full scale")
-    mos("Mo_out", "nmo", "go", "VDD", "VDD", "pfet_01v8_lvt", OW, OL, "mirror output")
-    mos("Mo_outc", "IOUT", "vco", "nmo", "VDD", "pfet_01v8_lvt", OCW, OCL, "cascode, keeps the pin reaching 1.2 V at slow_cold")
+    for i in range(O_UNITS):
+        mos(f"Mo_in{i}", "nmi", "go", "VDD", "VDD", "pfet_01v8_lvt", OW, OL, "mirror input unit, area for matching")
+        mos(f"Mo_out{i}", "nmo", "go", "VDD", "VDD", "pfet_01v8_lvt", OW, OL, "mirror output unit")
+    mos("Mo_inc", "go", "vco", "nmi", "VDD", "pfet_01v8_lvt", 2 * OCW, OCL, "cascode, wide for a low VSD at full scale")
+    mos("Mo_outc", "IOUT", "vco", "nmo", "VDD", "pfet_01v8_lvt", 2 * OCW, OCL, "cascode, keeps the pin reaching 1.2 V at slow_cold")
     mos("Mgo_off", "go", "bias_en", "VDD", "VDD", "pfet_01v8", 0.42, 1, "power-down")
     add("Cw_vco vco VSS 10f $ wire load estimate")
     add("Cw_go go VSS 10f $ wire load estimate")

@@ -3,7 +3,8 @@
 
 * input self-cascode diode, always connected
 XMin_bot nin IBIAS VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ Vov about 0.2 V at 10 uA
-XMin_top IBIAS IBIAS nin VSS sky130_fd_pr__nfet_01v8 W=5 L=6 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ long, so the bottom sits in triode and the copies gain output resistance
+XMin_top cin IBIAS nin VSS sky130_fd_pr__nfet_01v8 W=12.5 L=15 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ long, so the bottom sits in triode, and large because its threshold sets every copy
+XMin_cas IBIAS IBIAS cin VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode on the gate line, holds each top device at one VDS whatever its pin voltage
 Cw_ibias IBIAS VSS 40f $ wire load estimate
 
 * gate line switch
@@ -14,11 +15,15 @@ Cw_gate gate VSS 60f $ wire load estimate
 
 * 10 uA outputs, each a copy of the input stack
 XMvi_bot nvi gate VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ copy of the input
-XMvi_top ib_vi gate nvi VSS sky130_fd_pr__nfet_01v8 W=5 L=6 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ copy of the input
+XMvi_top cvi gate nvi VSS sky130_fd_pr__nfet_01v8 W=12.5 L=15 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ copy of the input
+XMvi_cas ib_vi gate cvi VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode on the gate line, holds each top device at one VDS whatever its pin voltage
 XMsq_bot nsq gate VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ copy of the input
-XMsq_top ib_sq gate nsq VSS sky130_fd_pr__nfet_01v8 W=5 L=6 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ copy of the input
+XMsq_top csq gate nsq VSS sky130_fd_pr__nfet_01v8 W=12.5 L=15 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ copy of the input
+XMsq_cas ib_sq gate csq VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode on the gate line, holds each top device at one VDS whatever its pin voltage
 XMavg_bot navg gate VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ copy of the input
-XMavg_top ib_avg gate navg VSS sky130_fd_pr__nfet_01v8 W=5 L=6 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ copy of the input
+XMavg_top cavg gate navg VSS sky130_fd_pr__nfet_01v8 W=12.5 L=15 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ copy of the input
+XMavg_cas ib_avg gate cavg VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode on the gate line, holds each top device at one VDS whatever its pin voltage
 XMgref_bot ngref gate VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6 $ copy of the input, sets the gain with the bandgap
-XMgref_top ib_gref gate ngref VSS sky130_fd_pr__nfet_01v8 W=5 L=6 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ copy of the input, sets the gain with the bandgap
+XMgref_top cgref gate ngref VSS sky130_fd_pr__nfet_01v8 W=12.5 L=15 ad=3.625 as=3.625 pd=25.58 ps=25.58 $ copy of the input, sets the gain with the bandgap
+XMgref_cas ib_gref gate cgref VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ cascode on the gate line, holds each top device at one VDS whatever its pin voltage
 .ends

@@ -49,7 +49,92 @@ Bias distribution
 ~~~~~~~~~~~~~~~~~
 
 Copies varied with output voltage
-   The first self-cascode copies (bottom 20/2, top 5/2) gave −1.7% at 0.45 V and +2.0% at 1.2 V, because the short top device gave little output resistance. The top devices were made 5/6, which puts the bottom deeper into triode, and the copy now moves from −0.1% at 0.8 V to +0.6% at 1.2 V (benches/rms_bias_copy.sp).
+   The first self-cascode copies (bottom 20/2, top 5/2) gave −1.7% at 0.45 V and +2.0% at 1.2 V, because the short top device gave little output resistance. The top devices were made 5/6, which put the bottom deeper into triode, and the copy then moved from −0.1% at 0.8 V to +0.6% at 1.2 V (benches/rms_bias_copy.sp).
+
+Gain-reference copy spread under mismatch
+   The DC-match run of the first cut put ±0.35% on each 5/6 top device, a sigma of 0.49% on the copy that sets the gain. The top devices of every stack are now 12.5/15 (nfet_01v8, σVT 0.25 mV), for a predicted sigma of 0.19%.
+
+Gain-reference copy at 0.45 V
+   The gain reference now takes IBIAS into a pfet_01v8 diode, so its input sits at 0.48 V at slow_cold instead of 0.8 V. The self-cascode copy read −0.88% there (tt), and a longer top device (16/20) or a wider, lower stack did not help (−0.89% and −0.63%). Each stack now has an lvt cascode (40/2) on the gate line above its top device, which holds every top device at one VDS whatever the pin voltage. The copy reads −0.13% at 0.45 V and +0.07% at 1.2 V at tt, and −0.12% and +0.07% at slow_cold. The bench holds the gain-reference output at 0.45 V.
+
+DC-match contributions
+   The table gives the change of the gain-reference copy for a step of one sigma in each device's threshold, from the run ``python3 tools/dcmatch.py signoff/arlen_rms.toml rms_bias_copy --block rms_bias --path x1 --figure copy_err_gref_pct`` at tt (the dcmatch line of the Makefile, on the schematic). The sigma predicted from all 18 devices is 0.19%.
+
+   Run: make dcmatch, rms_bias_copy at tt, schematic. Nominal -0.1278, predicted sigma 0.1896 from 18 devices.
+
+   .. list-table:: rms_bias, copy_err_gref_pct
+      :header-rows: 1
+
+      * - Device
+        - Kind
+        - W/L (um)
+        - sigma VT (mV)
+        - Change
+      * - xmin_top
+        - nfet_01v8
+        - 12.5/15
+        - 0.25
+        - +0.1323
+      * - xmgref_top
+        - nfet_01v8
+        - 12.5/15
+        - 0.25
+        - -0.1319
+      * - xmin_bot
+        - nfet_01v8
+        - 20/2
+        - 0.53
+        - +0.0171
+      * - xmgref_bot
+        - nfet_01v8
+        - 20/2
+        - 0.53
+        - -0.0171
+      * - xmgref_cas
+        - nfet_01v8_lvt
+        - 40/2
+        - 0.61
+        - -0.01603
+      * - xmin_cas
+        - nfet_01v8_lvt
+        - 40/2
+        - 0.61
+        - +0.01508
+      * - xmtg_n
+        - nfet_01v8
+        - 1/0.15
+        - 8.68
+        - +0
+      * - xmtg_p
+        - pfet_01v8
+        - 2/0.15
+        - 10.70
+        - +0
+      * - xmoff
+        - nfet_01v8
+        - 1/0.15
+        - 8.68
+        - +0
+      * - xmvi_bot
+        - nfet_01v8
+        - 20/2
+        - 0.53
+        - +0
+      * - xmvi_top
+        - nfet_01v8
+        - 12.5/15
+        - 0.25
+        - +0
+      * - xmvi_cas
+        - nfet_01v8_lvt
+        - 40/2
+        - 0.61
+        - +0
+      * - 6 others
+        -
+        -
+        -
+        - 0 (root sum of squares)
 
 V-to-I converter
 ~~~~~~~~~~~~~~~~
@@ -288,16 +373,16 @@ Averager
 ~~~~~~~~
 
 PMOS transconductor out of its window
-   With the transconductor referenced to VDD, the supply spread and the lvt PMOS threshold spread put VC below the push legs at slow_cold full scale (delta −2.8%) and into the pull legs at fast_hot and a tenth of full scale (offset −143 pA). The transconductor is now an nfet_01v8_lvt in an isolated p-well, degenerated to VSS, and each conveyor half goes through a cascoded 1:1 inverting mirror. VC now runs from 0.35 to 1.33 V. With EN low, VC is pulled to VSS, which turns this transconductor off.
+   With the transconductor referenced to VDD, the supply spread and the lvt PMOS threshold spread put VC below the push legs at slow_cold full scale (delta −2.8%) and into the pull legs at fast_hot and a tenth of full scale (offset −143 pA). The transconductor is now an nfet_01v8_lvt in an isolated p-well, degenerated to VSS, and each conveyor half goes through a cascoded inverting mirror. With EN low, VC is pulled to VSS, which turns this transconductor off.
 
 PMOS input cascodes in triode at fast_hot
-   At 5 nA the lvt PMOS has only about 0.2 V of VSG, so the input cascodes fell into triode, for a 7% pull-ratio error and 750 pA of offset. The units are W = 1, L = 4 with W = 40, L = 4 cascodes.
+   At 5 nA the lvt PMOS has only about 0.2 V of VSG, so the input cascodes fell into triode, for a 7% pull-ratio error and 750 pA of offset. The units became W = 1, L = 4 with W = 40, L = 4 cascodes (first cut).
 
 Units near triode at the full-scale peak
    At slow_cold the PMOS units kept 50 mV, for a 2% push and pull difference. The cascodes were widened.
 
 Narrow-width error in the boost legs
-   One W = 7 boost device carried 70 nA where seven W = 1 units carry 42 nA, for −50 nA of offset during boost. The boost legs are seven separate unit instances.
+   One W = 7 boost device carried 70 nA where seven W = 1 units carry 42 nA, for −50 nA of offset during boost. The first cut used seven unit instances. The boost legs now run from 30/4 and 6/16 units, where one device of seven times the width is accurate enough for a gain that only shortens the slew.
 
 Boost switch leakage
    Gate switches of L = 0.15 leaked 0.28 nA into the mirror gate at fast_hot (−284 pA of offset). The legs are switched at their sources and at VC, and the power-down devices are L = 2.
@@ -308,8 +393,339 @@ Power-down current of 12 µA
 Conveyor input level spread
    A VGS plus VSG string put isq anywhere from 0.65 to 0.98 V. An 8/17·VDD divider sets it, with its quiescent current returned by a matched sink.
 
+IFB to Iout copy under mismatch
+   The first cut took IFB from eight pfet_01v8_lvt 4/2 units and Iout from two. Twenty mismatch samples gave a sigma of 3.45% at a tenth of full scale and 1.69% at full scale (benches/rms_avg_ratio.sp, tt), and the DC-match run put −3.5% on each Iout unit. The ratio counts in full in the reading. The copy is now 16 units to IFB and 4 to Iout, with 4 units in, all 100/12. The gate line stays lvt because gq must sit above the transconductor's source, which carries Iout/G (about 0.9 V at 1.05 times full scale), so a pfet_01v8 diode leaves no room at 1.62 V. The sigma is now 0.26% at a tenth and 0.20% at full scale, and with the sample mean the 3-sigma bounds reach −0.88% and −0.69% (20 samples, tt).
+
+Conveyor offset under mismatch
+   The followers of the first cut idled at 306 nA, so each output leg idled at 6 nA, and twenty samples gave 4.2 nA at C_int (3-sigma, a tenth of full scale). The followers now idle near 50 nA (the bias string is three and seven times the followers, which also lifts isq about 12 mV above its divider tap). Each half first copies its follower current 1:1 through large devices (nfet_01v8_lvt 80/10, pfet_01v8_lvt 80/20), and the inverting stages scale by 1/50 with 50 standard-VT units each (pfet_01v8 30/4, nfet_01v8 6/16) and one cascode per array. The offset is now 43.5 pA at 3-sigma. An idle current of 24 nA gave 7.5 pA and one of 106 nA gave 125 pA, and the push and pull difference moved the other way, as the next entry shows.
+
+Push and pull difference under mismatch
+   This row is still missed. The first cut gave 14% at 3-sigma at a tenth of full scale. The conveyor runs in class B at the error current, so the difference is that of the two paths' copy ratios, whose legs run in weak inversion, and only the class-AB overlap at a tenth lowers it, by a factor that falls as the idle current falls. Three sizings were tried (20 samples each, tt): idle 24 nA with 120 µm² and 48 µm² inverting units gave 6.0%, idle 106 nA gave 3.0% with 125 pA of offset, and idle 50 nA with the final units gives 5.8%. Every halving of the spread needs four times the area of every leg and array. With the larger 192 µm² NMOS units the idle side's gate charge passed at the idle ratio and gave −1.8% of systematic difference at fast_hot, and larger arrays also slow the conveyor's idle poles inside the RMS loop (its phase margin fell from 89° to 84° at tt). In the DC-match table the single output unit of each inverting stage comes first (1.06% and 0.77% of difference per sigma), so a larger output unit, with an array scaled to match, is the next step. Dynamic matching of the two halves would need the chop signal, which this block does not receive.
+
+Inverting stages out of saturation at full scale
+   With 1:1 first stages the inverting arrays carry the whole error current. At 3.5 µA the PMOS units kept 56 mV of VSD and their ratio rose 3.8% (conveyor DC bench at tt), which put the full-scale difference at +3%. The array cascodes were widened to the same density as the output cascodes and vcp was lowered. The pull pair then left saturation at 3.5 µA (+4.8% in its ratio), so its cascodes now have their own lower bias, vcp1.
+
+Pull pair ratio at rest at fast_hot
+   A 240/6.7 pull pair sat so high that its input cascode was in triode at rest, and the pair's ratio was +4.2% at fast_hot, for −88 pA of offset at an idle current of 106 nA. The pair is now 80/20, and the offset is −20 pA at fast_hot.
+
 Time constant below 0.2 ms
-   With 90 µm degeneration segments G_o was 5.1 µS at full scale and τ 0.189 ms at tt, which would put the 10 kHz ripple above 2% of reading. The segments are now 105 µm, for 4.4 µS and 0.217 ms (benches/rms_avg_gm.sp). At fast_hot τ is still 0.179 ms. Segments of 118 µm reach 0.2 ms there but drive VC to the rail at slow_cold full scale, so the row stays open.
+   With 105 µm degeneration segments τ was 0.179 ms at full scale at fast_hot. Segments of 118 µm reached 0.2 ms there but drove VC to the rail at slow_cold full scale, because the benches set full scale to 3.536 µA at every corner, while the squarer's real full-scale output follows 2/R of the string (3.17 µA at slow_cold, 4.02 µA at fast_hot). The benches now set full scale from one string unit, so the transconductor's source reaches the same 0.9 V at 1.05 times full scale at every corner. The degeneration is two segments of 125 µm with four mirror input units, and Mg is 64/1, which keeps 92 mV of VDS at slow_cold. τ is 0.210, 0.257 and 0.308 ms at full scale and 0.276, 0.323 and 0.367 ms at a tenth (fast_hot, tt, slow_cold, benches/rms_avg_gm.sp).
+
+Mirror gate follower latched
+   A source follower that put gq one VGS above the mirror gates gave the transconductor 0.5 V of VDS at slow_cold, but at a tenth of full scale the follower's VGS was larger than the mirror's VSG. The block then settled with VC at VSS and 0.74 µA of output (push and pull difference of 124% at tt). The follower was removed.
+
+Conveyor input level at 1.62 V
+   The first cut rested at 0.738 V at fast_hot with 1.62 V. The unequal string ratios now lift isq, which rests at 0.762 V there, 0.767 V at slow_cold, 0.850 V at tt and 0.929 V at fast_hot (benches/rms_avg_delta.sp).
+
+DC-match contributions
+   The tables give the change of each figure for a step of one sigma in each device's threshold, from ``python3 tools/dcmatch.py signoff/arlen_rms.toml rms_avg_ratio --block rms_avg --path x1`` and ``python3 tools/dcmatch.py signoff/arlen_rms.toml rms_avg_delta --block rms_avg --path x1 --at level=0.1 --at boost_on=0`` at tt (the dcmatch lines of the Makefile, on the schematic).
+
+   Run: make dcmatch, rms_avg_ratio at tt, schematic. Nominal 0.01619, predicted sigma 0.4038 from 182 devices.
+
+   .. list-table:: rms_avg, ifb_ratio_err_pct_tenth
+      :header-rows: 1
+
+      * - Device
+        - Kind
+        - W/L (um)
+        - sigma VT (mV)
+        - Change
+      * - xmo_out0
+        - pfet_01v8_lvt
+        - 100/12
+        - 0.40
+        - -0.1802
+      * - xmo_out1
+        - pfet_01v8_lvt
+        - 100/12
+        - 0.40
+        - -0.1802
+      * - xmo_out2
+        - pfet_01v8_lvt
+        - 100/12
+        - 0.40
+        - -0.1802
+      * - xmo_out3
+        - pfet_01v8_lvt
+        - 100/12
+        - 0.40
+        - -0.1802
+      * - xmo_fb0
+        - pfet_01v8_lvt
+        - 100/12
+        - 0.40
+        - +0.04511
+      * - xmo_fb1
+        - pfet_01v8_lvt
+        - 100/12
+        - 0.40
+        - +0.04511
+      * - xmo_fb2
+        - pfet_01v8_lvt
+        - 100/12
+        - 0.40
+        - +0.04511
+      * - xmo_fb12
+        - pfet_01v8_lvt
+        - 100/12
+        - 0.40
+        - +0.04511
+      * - xmo_fb13
+        - pfet_01v8_lvt
+        - 100/12
+        - 0.40
+        - +0.04511
+      * - xmo_fb14
+        - pfet_01v8_lvt
+        - 100/12
+        - 0.40
+        - +0.04511
+      * - xmo_fb15
+        - pfet_01v8_lvt
+        - 100/12
+        - 0.40
+        - +0.04511
+      * - xmo_fb3
+        - pfet_01v8_lvt
+        - 100/12
+        - 0.40
+        - +0.04511
+      * - 170 others
+        -
+        -
+        -
+        - 0.1302 (root sum of squares)
+
+
+   Run: make dcmatch, rms_avg_ratio at tt, schematic. Nominal 0.01328, predicted sigma 0.3174 from 182 devices.
+
+   .. list-table:: rms_avg, ifb_ratio_err_pct_fs
+      :header-rows: 1
+
+      * - Device
+        - Kind
+        - W/L (um)
+        - sigma VT (mV)
+        - Change
+      * - xmo_out0
+        - pfet_01v8_lvt
+        - 100/12
+        - 0.40
+        - -0.1415
+      * - xmo_out1
+        - pfet_01v8_lvt
+        - 100/12
+        - 0.40
+        - -0.1415
+      * - xmo_out2
+        - pfet_01v8_lvt
+        - 100/12
+        - 0.40
+        - -0.1415
+      * - xmo_out3
+        - pfet_01v8_lvt
+        - 100/12
+        - 0.40
+        - -0.1415
+      * - xmo_fb0
+        - pfet_01v8_lvt
+        - 100/12
+        - 0.40
+        - +0.03541
+      * - xmo_fb1
+        - pfet_01v8_lvt
+        - 100/12
+        - 0.40
+        - +0.03541
+      * - xmo_fb2
+        - pfet_01v8_lvt
+        - 100/12
+        - 0.40
+        - +0.03541
+      * - xmo_fb3
+        - pfet_01v8_lvt
+        - 100/12
+        - 0.40
+        - +0.03541
+      * - xmo_fb4
+        - pfet_01v8_lvt
+        - 100/12
+        - 0.40
+        - +0.03541
+      * - xmo_fb5
+        - pfet_01v8_lvt
+        - 100/12
+        - 0.40
+        - +0.03541
+      * - xmo_fb6
+        - pfet_01v8_lvt
+        - 100/12
+        - 0.40
+        - +0.03541
+      * - xmo_fb7
+        - pfet_01v8_lvt
+        - 100/12
+        - 0.40
+        - +0.03541
+      * - 170 others
+        -
+        -
+        -
+        - 0.1033 (root sum of squares)
+
+
+   Run: make dcmatch, rms_avg_delta at tt with level=0.1, boost_on=0, schematic. Nominal -2.141, predicted sigma 13.37 from 182 devices.
+
+   .. list-table:: rms_avg, offset_pa
+      :header-rows: 1
+
+      * - Device
+        - Kind
+        - W/L (um)
+        - sigma VT (mV)
+        - Change
+      * - xmpi_out
+        - pfet_01v8
+        - 30/4
+        - 0.53
+        - +9.114
+      * - xmni_out
+        - nfet_01v8
+        - 6/16
+        - 0.34
+        - +5.794
+      * - xmpull_out
+        - pfet_01v8_lvt
+        - 80/20
+        - 0.35
+        - -4.043
+      * - xmpull_in
+        - pfet_01v8_lvt
+        - 80/20
+        - 0.35
+        - +3.992
+      * - xmpush_in
+        - nfet_01v8_lvt
+        - 80/10
+        - 0.19
+        - +3.663
+      * - xmpush_out
+        - nfet_01v8_lvt
+        - 80/10
+        - 0.19
+        - -3.628
+      * - xmnb_src
+        - pfet_01v8_lvt
+        - 0.42/1.4
+        - 18.13
+        - -0.8612
+      * - xmnbias
+        - nfet_01v8_lvt
+        - 1/4
+        - 2.73
+        - -0.2408
+      * - xmcp1
+        - pfet_01v8_lvt
+        - 0.42/4
+        - 10.72
+        - +0.2174
+      * - xmcp1_snk
+        - nfet_01v8_lvt
+        - 1/4
+        - 2.73
+        - +0.2003
+      * - xmpi_in35
+        - pfet_01v8
+        - 30/4
+        - 0.53
+        - -0.1842
+      * - xmpi_in33
+        - pfet_01v8
+        - 30/4
+        - 0.53
+        - -0.1833
+      * - 170 others
+        -
+        -
+        -
+        - 1.522 (root sum of squares)
+
+
+   Run: make dcmatch, rms_avg_delta at tt with level=0.1, boost_on=0, schematic. Nominal 0.1139, predicted sigma 1.612 from 182 devices.
+
+   .. list-table:: rms_avg, delta_pct
+      :header-rows: 1
+
+      * - Device
+        - Kind
+        - W/L (um)
+        - sigma VT (mV)
+        - Change
+      * - xmpi_out
+        - pfet_01v8
+        - 30/4
+        - 0.53
+        - +1.061
+      * - xmni_out
+        - nfet_01v8
+        - 6/16
+        - 0.34
+        - +0.7669
+      * - xmpull_in
+        - pfet_01v8_lvt
+        - 80/20
+        - 0.35
+        - +0.4685
+      * - xmpull_out
+        - pfet_01v8_lvt
+        - 80/20
+        - 0.35
+        - -0.4681
+      * - xmpush_out
+        - nfet_01v8_lvt
+        - 80/10
+        - 0.19
+        - -0.4531
+      * - xmpush_in
+        - nfet_01v8_lvt
+        - 80/10
+        - 0.19
+        - +0.4521
+      * - xmpi_in31
+        - pfet_01v8
+        - 30/4
+        - 0.53
+        - -0.02143
+      * - xmpi_in14
+        - pfet_01v8
+        - 30/4
+        - 0.53
+        - -0.02141
+      * - xmpi_in37
+        - pfet_01v8
+        - 30/4
+        - 0.53
+        - -0.02141
+      * - xmpi_in29
+        - pfet_01v8
+        - 30/4
+        - 0.53
+        - -0.02139
+      * - xmpi_in11
+        - pfet_01v8
+        - 30/4
+        - 0.53
+        - -0.02139
+      * - xmpi_in3
+        - pfet_01v8
+        - 30/4
+        - 0.53
+        - -0.02139
+      * - 170 others
+        -
+        -
+        -
+        - 0.1795 (root sum of squares)
 
 Gain reference
 ~~~~~~~~~~~~~~
@@ -318,16 +734,16 @@ Net name shared with the output pin
    ngspice ignores case, so a net called iout inside a block is the pin IOUT. The first run shorted the scaler and gave 52 µA of I_REF, and at the top level it put the averager's output straight onto the pin (−17% reading). The averager's output net is iavg everywhere.
 
 Start-up stuck on
-   A VDD-gated L = 20 pull-down sank 4.5 µA, more than the sense current, so the kick never released. An lvt pull-down of about 30 nA biased from the bandgap replaces it.
+   A VDD-gated L = 20 pull-down sank 4.5 µA, more than the sense current, so the kick never released. An lvt pull-down biased from the bandgap replaced it.
 
 Amplifier offset
    A PMOS-input amplifier with a weak-inversion NMOS load had about 20 mV of systematic offset against 54 mV of ΔVBE. The amplifier has an NMOS input pair and a PMOS load sized to sit at the gbg level.
 
 Scaler servo oscillation
-   The scaler's servo crossed over near 80 MHz against a 5 MHz pole, and oscillated in the start-up transient only. A 2.5 pF MIM capacitor at its output set the dominant pole.
+   The scaler's servo crossed over near 80 MHz against a 5 MHz pole, and oscillated in the start-up transient only. A MIM capacitor at its output set the dominant pole.
 
 Scaler error of +2.3% and −1.7% at tt
-   The translinear diode and its opposite device moved their VDS in opposite directions over the 10:1 range, and the uncascoded output mirror had DIBL. The diode is now cascoded from the same bias as its opposite device, the output mirror has a low-voltage cascode whose bias follows IOUT, and the IBIAS copy has longer cascodes. The error is now within +0.45% at tt and +1.8% at the corners, with IOUT held anywhere from 0.4 to 1.2 V (benches/rms_gref_ref.sp).
+   The translinear diode and its opposite device moved their VDS in opposite directions over the 10:1 range, and the uncascoded output mirror had DIBL. The diode is cascoded from the same bias as its opposite device, the output mirror has a low-voltage cascode whose bias follows IOUT, and the IBIAS copy has longer cascodes.
 
 Cascodes out of saturation
    The first cascoded diode left its cascode at 5 mV because the cascode bias was too high, and the error at a tenth grew to +3.1%. The bias device was shortened to L = 1.5.
@@ -337,6 +753,260 @@ Peaking in the scaler
 
 Power-down leaks of 0.14 µA at tt and 23 µA at fast_hot
    A floating node let the cascode bias branch conduct, and the averager's current had no path once the diode's cascode was off. Both nodes are now pulled down with EN low.
+
+Scale error under mismatch
+   The first cut read 8.4% at 3-sigma, and its DC-match run put 2.5% on the 8/2 lvt IBIAS copy, 1.2% on each IBIAS diode unit, 1.0% on each 64/8 output mirror device and 0.5% on each 100/2 translinear unit. The bench also took I_REF from one scaler unit, so the copy of the bandgap current into the scaler was not counted. The scale error now takes I_REF from the two bandgap branches. The IBIAS copy and the three bandgap branches are pfet_01v8 units of 140/11 (four in, two to the scaler, two per branch), the translinear devices are four nfet_01v8 units of 100/10 a side in isolated p-wells, and the output mirror is two lvt 240/20 units a side. Twenty samples give 3-sigma bounds of −1.37% and +1.71% at a tenth of full scale and −1.10% and +1.39% at full scale (tt).
+
+Bandgap current under mismatch
+   With I_REF·R as the figure, twenty samples of the first cut gave a sigma of 7% (iref_r_v, tt), from the 4/1 amplifier pair and the 8/2 lvt branch sources. This does not show in the scale error, since both sides of that figure move together, but it counts in full in the reading. With the 20/20 pair, the pfet_01v8 branches and 120/12 amplifier loads the DC-match run predicts 0.52%, and twenty samples give 0.64%, which includes the bench resistor's own spread of 0.41%. No row holds this figure yet.
+
+Start-up held at a low state
+   With pfet_01v8 branches the kick released at 1.3 µA at slow_cold and 2 µA at tt. Both transistors were off there, bga and bgb sat at 0.25 V, and the amplifier had no input. The pull-down is now a copy of Mnb (0.2 µA) against a 3/2 sense device, so the kick holds until each branch carries about 3.5 µA, above the current at which the transistors conduct at every corner. Start-up takes 9 to 12 µs (benches/rms_gref_startup.sp, tt, slow_cold, fast_hot and fast_hot at 1.62 V).
+
+Slow slew on the branch gates
+   The pfet_01v8 branch gates load gbg with about 70 pF. With a 0.4 µA amplifier tail the start-up took 92 µs at tt. The tail is now about 4 µA, with loads of the branch units' density.
+
+Bandgap current 0.9% high
+   After the amplifier and branch changes, I_REF·R of one string unit was 0.05045 V at tt against 0.0501 V before. The whole detector read −2.26% at 30 mV (benches/rms_error.sp, tt, range A, 50 kHz, no mismatch), where the first-cut blocks read −0.90% in the same run. The CTAT resistors are now 50 units instead of 49, I_REF·R is 0.04989, 0.04992 and 0.04982 V at tt, slow_cold and fast_hot, and the same run reads −1.07%. The whole detector was not run at the other corners or under mismatch with these blocks.
+
+Operating point with the kick half on
+   The DC-match run found an operating point at full scale with the start-up kick half on and the scale error at −7.3%, after a 9 mV step on a start-up inverter device. The start-up transient never reaches it, but a DC operating point can. The gain reference's AC and DC benches set a nodeset of 0.5 V on gbg, on the high-current side, and the run then gives the nominal answer.
+
+Servo phase margin
+   The scaler's servo had no loop row. A loop probe at the servo gate and a bench (benches/rms_gref_servo.sp) showed 48° at slow_cold and a tenth of full scale with 24 pF at f. The capacitor is now 160 by 160 µm, and the margin is 66.6° at slow_cold, 67.5° at tt and 71.0° at fast_hot at a tenth, and 71 to 73° at full scale.
+
+DC-match contributions
+   The tables give the change of each figure for a step of one sigma in each device's threshold, from ``python3 tools/dcmatch.py signoff/arlen_rms.toml rms_gref_ref --block rms_gref --path x1 --at vhold=0.9`` at tt (the dcmatch line of the Makefile, on the schematic).
+
+   Run: make dcmatch, rms_gref_ref at tt with vhold=0.9, schematic. Nominal 0.2036, predicted sigma 0.5499 from 96 devices.
+
+   .. list-table:: rms_gref, scale_err_pct_tenth
+      :header-rows: 1
+
+      * - Device
+        - Kind
+        - W/L (um)
+        - sigma VT (mV)
+        - Change
+      * - xmo_out0
+        - pfet_01v8_lvt
+        - 240/20
+        - 0.20
+        - +0.176
+      * - xmo_out1
+        - pfet_01v8_lvt
+        - 240/20
+        - 0.20
+        - +0.176
+      * - xmo_in1
+        - pfet_01v8_lvt
+        - 240/20
+        - 0.20
+        - -0.1757
+      * - xmo_in0
+        - pfet_01v8_lvt
+        - 240/20
+        - 0.20
+        - -0.1757
+      * - xmcopy0
+        - pfet_01v8
+        - 140/11
+        - 0.15
+        - +0.1321
+      * - xmcopy1
+        - pfet_01v8
+        - 140/11
+        - 0.15
+        - +0.1321
+      * - xmbg_r1
+        - pfet_01v8
+        - 140/11
+        - 0.15
+        - -0.1319
+      * - xmbg_r0
+        - pfet_01v8
+        - 140/11
+        - 0.15
+        - -0.1319
+      * - xmbg_b1
+        - pfet_01v8
+        - 140/11
+        - 0.15
+        - +0.07856
+      * - xmbg_b0
+        - pfet_01v8
+        - 140/11
+        - 0.15
+        - +0.07856
+      * - xmt2_0
+        - nfet_01v8
+        - 100/10
+        - 0.11
+        - +0.06661
+      * - xmt2_1
+        - nfet_01v8
+        - 100/10
+        - 0.11
+        - +0.06661
+      * - 84 others
+        -
+        -
+        -
+        - 0.2962 (root sum of squares)
+
+
+   Run: make dcmatch, rms_gref_ref at tt with vhold=0.9, schematic. Nominal 0.1668, predicted sigma 0.4668 from 96 devices.
+
+   .. list-table:: rms_gref, scale_err_pct_fs
+      :header-rows: 1
+
+      * - Device
+        - Kind
+        - W/L (um)
+        - sigma VT (mV)
+        - Change
+      * - xmo_out0
+        - pfet_01v8_lvt
+        - 240/20
+        - 0.20
+        - +0.1329
+      * - xmo_out1
+        - pfet_01v8_lvt
+        - 240/20
+        - 0.20
+        - +0.1329
+      * - xmo_in0
+        - pfet_01v8_lvt
+        - 240/20
+        - 0.20
+        - -0.1327
+      * - xmo_in1
+        - pfet_01v8_lvt
+        - 240/20
+        - 0.20
+        - -0.1327
+      * - xmcopy0
+        - pfet_01v8
+        - 140/11
+        - 0.15
+        - +0.1205
+      * - xmcopy1
+        - pfet_01v8
+        - 140/11
+        - 0.15
+        - +0.1205
+      * - xmbg_r0
+        - pfet_01v8
+        - 140/11
+        - 0.15
+        - -0.1203
+      * - xmbg_r1
+        - pfet_01v8
+        - 140/11
+        - 0.15
+        - -0.1203
+      * - xmt2_0
+        - nfet_01v8
+        - 100/10
+        - 0.11
+        - +0.06073
+      * - xmt2_1
+        - nfet_01v8
+        - 100/10
+        - 0.11
+        - +0.06073
+      * - xmt2_2
+        - nfet_01v8
+        - 100/10
+        - 0.11
+        - +0.06073
+      * - xmt2_3
+        - nfet_01v8
+        - 100/10
+        - 0.11
+        - +0.06073
+      * - 84 others
+        -
+        -
+        -
+        - 0.2732 (root sum of squares)
+
+
+   Run: make dcmatch, rms_gref_ref at tt with vhold=0.9, schematic. Nominal 0.04989, predicted sigma 0.0002615 from 96 devices.
+
+   .. list-table:: rms_gref, iref_r_v
+      :header-rows: 1
+
+      * - Device
+        - Kind
+        - W/L (um)
+        - sigma VT (mV)
+        - Change
+      * - xmamp_b
+        - nfet_01v8_lvt
+        - 20/20
+        - 0.27
+        - -0.0001312
+      * - xmamp_a
+        - nfet_01v8_lvt
+        - 20/20
+        - 0.27
+        - +0.000131
+      * - xmamp_mb
+        - pfet_01v8
+        - 120/12
+        - 0.15
+        - -9.57e-05
+      * - xmamp_ma
+        - pfet_01v8
+        - 120/12
+        - 0.15
+        - +9.5e-05
+      * - xmbg_a0
+        - pfet_01v8
+        - 140/11
+        - 0.15
+        - +6.27e-05
+      * - xmbg_a1
+        - pfet_01v8
+        - 140/11
+        - 0.15
+        - +6.27e-05
+      * - xmbg_b0
+        - pfet_01v8
+        - 140/11
+        - 0.15
+        - -6.25e-05
+      * - xmbg_b1
+        - pfet_01v8
+        - 140/11
+        - 0.15
+        - -6.25e-05
+      * - xmnb
+        - nfet_01v8_lvt
+        - 1/4
+        - 2.73
+        - +9.6e-06
+      * - xmnb_src
+        - pfet_01v8
+        - 8/8
+        - 0.73
+        - +2.4e-06
+      * - xmbg_a_cas0
+        - pfet_01v8_lvt
+        - 32/4
+        - 1.23
+        - +2.3e-06
+      * - xmbg_a_cas1
+        - pfet_01v8_lvt
+        - 32/4
+        - 1.23
+        - +2.3e-06
+      * - 84 others
+        -
+        -
+        -
+        - 3.932e-06 (root sum of squares)
 
 Control logic
 ~~~~~~~~~~~~~
