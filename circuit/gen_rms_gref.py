@@ -130,7 +130,7 @@ def main():
     mos("Msink", "tc", "fg", "VSS", "VSS", "nfet_01v8_lvt", 2, 4, "servo, in triode at low Iavg, sized so f clears both the Mt3c cascodes and the Mbg_r sources at 1.62 V")
     mos("Mvct_src", "vct", "ib", "VDD", "VDD", "pfet_01v8", 8, 8, "about 0.2 uA")
     mos("Mvct", "vct", "vct", "tc", "tc", "nfet_01v8_lvt", 0.42, LVCT, "rides on tc, sets the Mt2 and Mt3 VDS near 0.18 V")
-    mos("Mf_off", "f", "bias_enb", "VSS", "VSS", "nfet_01v8", 0.42, 1, "power-down")
+    mos("Mf_off", "f", "bias_en", "VDD", "VDD", "pfet_01v8", 0.42, 1, "parks the servo at its settled level in power-down, so enable starts with the scaler closed")
     mos("Mvct_off", "vct", "bias_enb", "VSS", "VSS", "nfet_01v8", 0.42, 1, "power-down")
     mos("Miavg_off", "iavg", "bias_enb", "VSS", "VSS", "nfet_01v8", 0.42, 2, "sinks any averager current in power-down, since Mt1c is then off")
     mos("Mte_off", "te", "bias_enb", "VSS", "VSS", "nfet_01v8", 0.42, 1, "power-down, te would float and let Mt5 conduct")
