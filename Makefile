@@ -4,9 +4,9 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_AT := --at vrms=0.1 --at fin=50e3 --at rng=0
 
-.PHONY: all logic netlists bench dcmatch crossings test test-scripts signoff clean
+.PHONY: all logic layout netlists bench dcmatch crossings test test-scripts signoff clean
 
-all: logic
+all: logic layout
 
 # compile the control logic for ngspice's d_cosim
 logic: build/rms_ctrl.vvp
@@ -15,6 +15,18 @@ build/rms_ctrl.vvp: rtl/rms_ctrl.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
 
+# draw the squarer/divider core; its LVS schematic is circuit/rms_sqdiv.spice as it stands
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout: build/layout/rms_sqdiv.gds
+
+build/layout/rms_sqdiv.gds: layout/rms_sqdiv.py
+	mkdir -p build/layout
+	$(KLAYOUT_PYTHON) layout/rms_sqdiv.py $@
+
+# render the layout picture of the datasheet
+doc/rms_sqdiv_layout.png: build/layout/rms_sqdiv.gds layout/plot_layout.py
+	$(KLAYOUT_PYTHON) layout/plot_layout.py $< $@
+
 # type out the regular arrays again after a change to a generator
 netlists:
 	$(PYTHON) circuit/gen_rms_sqdiv.py circuit/rms_sqdiv.spice
@@ -22,12 +34,12 @@ netlists:
 	$(PYTHON) circuit/gen_rms_gref.py circuit/rms_gref.spice
 
 # run the main bench at the typical corner
-bench: logic
+bench: logic layout
 	signoff sim signoff/arlen_rms.toml rms_error --corner tt --samples 0 $(MAIN_AT)
 
 # step each device's threshold by its own sigma, one block at a time
 DCMATCH := $(PYTHON) tools/dcmatch.py signoff/arlen_rms.toml --label "make dcmatch" --jobs 4
-dcmatch: logic
+dcmatch: logic layout
 	$(DCMATCH) rms_sqdiv_law --block rms_sqdiv --path xdut --figure law_err_pct \
 		--at level=0.1 --at fin=50e3 --at pulse=0 --at chop=1 --at periods=6 --out build/dcmatch/rms_sqdiv
 	$(DCMATCH) rms_avg_ratio --block rms_avg --path x1 \
@@ -43,7 +55,7 @@ dcmatch: logic
 CROSSINGS := slow_cold_hv,fast_hot_lv,slow_low_passives,fast_high_passives
 BLOCK_BENCHES := rms_bias_copy rms_vi_gm rms_vi_swing rms_sqdiv_law rms_sqdiv_headroom rms_sqdiv_pole \
 	rms_avg_delta rms_avg_gm rms_gref_ref rms_gref_startup
-crossings: logic
+crossings: logic layout
 	-signoff sim benches/crossings.toml $(BLOCK_BENCHES) --corner $(CROSSINGS) --samples 0 \
 		--out build/crossings/blocks
 	-signoff sim benches/crossings.toml rms_error --corner $(CROSSINGS) --samples 0 \
@@ -55,7 +67,7 @@ test: test-scripts signoff
 test-scripts:
 	$(PYTHON) tests/test_rms_error.py
 
-signoff: logic
+signoff: logic layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Squarer/divider netlist writer."""
+"""Squarer/divider netlist writer.
+
+The core is drawn (layout/rms_sqdiv.py), so its wiring comes from the extracted layout and
+this schematic carries no wire-load estimates: LVS compares it with the drawing as it stands.
+"""
 
 from netlist import add as text, mos, write
 
@@ -43,7 +47,6 @@ def steer(gate, bias, live, idle, polarity):
         fet(f"Msw_{gate}_off", "nfet_01v8", gate, idle, "VSS", "VSS", SWITCH, "carries no DC")
     else:
         fet(f"Msw_{gate}_off", "pfet_01v8", gate, live, "VDD", "VDD", SWITCH, "carries no DC")
-    text(f"Cw_{gate} {gate} VSS 10f $ wire load estimate")
 
 
 text("* arlen-rms squarer/divider core")
@@ -62,9 +65,6 @@ fet("Mlc", N, "nlc", "nlc", "VSS", "VSS", (0.84, 20),
     "Vov near 0.35 V, keeps M2c out of deep triode at a tenth of full scale")
 fet("Mnc_off", "nfet_01v8", "ncas", "bias_enb", "VSS", "VSS", (1, 0.15), "switch, carries no DC")
 fet("Mlc_off", "nfet_01v8", "nlc", "bias_enb", "VSS", "VSS", (1, 0.15), "switch, carries no DC")
-text("Cw_ib ib VSS 20f $ wire load estimate")
-text("Cw_ncas ncas VSS 20f $ wire load estimate")
-text("Cw_nlc nlc VSS 20f $ wire load estimate")
 text()
 text("* cascode bias of the NMOS arrays and of the steered cascode gates")
 text("* Each edge connects the gates of a few cascodes to these nodes, so the NMOS level comes from a")
@@ -83,9 +83,6 @@ fet("Mps_dis", "nfet_01v8", "pcd", "bias_en", "VSS", "VSS", (2, 0.15), "switch, 
 fet("Mps_off", "pfet_01v8", "pcs", "bias_en", "VDD", "VDD", (1, 0.15), "switch, carries no DC")
 text("Xdec_ncs ncs VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF holds ncs through an edge")
 text("Xdec_pcs pcs VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF holds pcs through an edge")
-text("Cw_nref nref VSS 10f $ wire load estimate")
-text("Cw_ncs ncs VSS 20f $ wire load estimate")
-text("Cw_pcs pcs VSS 20f $ wire load estimate")
 text()
 text("* floor current into the divider stack")
 text("* The floor must stay under 15 nA, so it is a long narrow stack of copies of the bias diode.")
@@ -97,13 +94,11 @@ text()
 text("* IFB input diode, 12 units")
 fet("Mfb_cas", N, "ifb", "ncs", "fb", "VSS", scaled(NFB_CAS, 12), "cascode at the density of every array cascode")
 array("Mfb", 12, N, "fb", "ifb", "VSS", "VSS", NFB, "unit of the IFB array, 256 um2 holds the I_R ratio")
-text("Cw_ifb ifb VSS 30f $ wire load estimate")
 text()
 text("* replica current I_R, 17 units, (17/12) IFB, steered into the replica loop")
 array("Mrs", 17, N, "rs", "ifb", "VSS", "VSS", NFB, "unit of the IFB array")
 fet("Mrs_casa", N, "io_a", "g_ra", "rs", "VSS", scaled(NFB_CAS, 17), "cascode at array density, live with chop low")
 fet("Mrs_casb", N, "io_b", "g_rb", "rs", "VSS", scaled(NFB_CAS, 17), "cascode at array density, live with chop high")
-text("Cw_rs rs VSS 20f $ wire load estimate")
 text()
 text("* Ib copy, 1 unit, IFB/12")
 fet("Mcp_cas", N, "nib", "ncs", "cp", "VSS", NFB_CAS, "cascode at array density")
@@ -114,14 +109,12 @@ fet("Mbd_cas", P, "nib", "ib", "xb", "VDD", PIB_CAS, "cascode of the diode unit"
 fet("Mbd", P, "xb", "nib", "VDD", "VDD", PIB, "unit, 1.2 uA at full scale")
 fet("Mbo_cas", P, "vg", "ib", "yb", "VDD", scaled(PIB_CAS, 12), "cascode at the diode's density")
 array("Mbo", 12, P, "yb", "nib", "VDD", "VDD", PIB, "unit of the Ib mirror")
-text("Cw_nib nib VSS 20f $ wire load estimate")
 text()
 text("* shared Ib stack, M4 over M6")
 text("* M1a, M1b and M4 sit in isolated p-wells (deep n-well), so their bodies are tied to their sources.")
 fet("M4", N, "vg", "vg", "s4", "s4", LOOP, "loop device, Vov near 0.17 V at 14.1 uA, the most that headroom allows")
 fet("M6c", N, "s4", "nlc", "d6", "VSS", LOOP_CAS, "matches M2c, so M6 sees M2's VDS")
 fet("M6", N, "d6", "s4", "VSS", "VSS", LOOP, "loop device")
-text("Cw_vg vg VSS 30f $ wire load estimate")
 for side in "ab":
     node = f"io_{side}"
     mirror = f"pg{side}"
@@ -135,7 +128,6 @@ for side in "ab":
     fet(f"M3c{side}", N, mirror, "nlc", f"d3{side}", "VSS", LOOP_CAS, "matches M2c")
     fet(f"M3{side}", N, f"d3{side}", node, "VSS", "VSS", LOOP_M3,
         "loop device, 0.6 um wider than M2, lifts the law evenly at every level")
-    text(f"Cw_{node} {node} VSS 50f $ wire load estimate")
     text()
     text(f"* loop {side.upper()} unity mirror, 4 units a side")
     fet(f"Md{side}_cas", P, mirror, "pcs", f"pd{side}", "VDD", STEER_CAS, "same as the output cascodes, so both sides keep one VDS")
@@ -145,8 +137,6 @@ for side in "ab":
         "Vov near 0.12 V at 57 uA, small gate charge, live while the loop squares the signal")
     fet(f"Mo{side}_rv", P, "nrev", f"g_v{side}", f"po{side}", "VDD", STEER_CAS,
         "same as the isq cascode, live while the loop is the replica")
-    text(f"Cw_{mirror} {mirror} VSS 50f $ wire load estimate")
-    text(f"Cw_po{side} po{side} VSS 30f $ wire load estimate")
 text()
 text("* replica reversal, 1 to 1, halves swapped with the loops")
 for half in "12":
@@ -155,9 +145,6 @@ for half in "12":
         "L = 4 for output resistance, live while the half is the diode")
     fet(f"Mv{half}_q", N, "isq", f"g_s{half}", f"z{half}", "VSS", scaled(NREV_CAS, 2),
         "same as the diode cascode, live while the half is the output")
-    text(f"Cw_z{half} z{half} VSS 20f $ wire load estimate")
-text("Cw_nrev nrev VSS 40f $ wire load estimate")
-text("Cw_isq isq VSS 40f $ wire load estimate")
 text()
 text("* chop steering at the cascode gates")
 text("* Chop high: loop A squares the signal, loop B takes I_R, half 1 is the diode.")
