@@ -43,7 +43,7 @@ Pins
      - 0 selects range A, 1 range B
    * - CLK
      - digital in
-     - 32.768 kHz clock
+     - 32.768 kHz clock. It times the enable sequence and drives the squarer's chop at 16.384 kHz, so it must run whenever EN is high
    * - RST_N
      - digital in
      - Asynchronous reset, active low
@@ -55,6 +55,8 @@ Operation
 ---------
 
 After EN rises, the control logic sets bias_en on the second clock edge of its synchroniser, raises the averager's scale by eight for 32 cycles (about 1 ms) so that the output slews up from zero, and raises READY 131 cycles (about 4 ms) after enable. A change of RANGE switches the V-to-I converter's degeneration, repeats the boost and drops READY for 131 cycles. With EN low every branch is off, the bandgap and its start-up stop, and the averager's capacitor is discharged, so the next enable starts from zero. The IBIAS diode stays connected, so the bench current always has a path.
+
+While bias_en is high, the logic toggles a chop signal on every rising clock edge, 16.384 kHz. The squarer/divider has two identical loops, and the chop exchanges their roles, one squaring the input and the other the DC replica, by steering cascode gates only, so the mismatch of the two loops averages out over each chop period. The output then carries a small ripple at the chop frequency and its harmonics; average it over whole chop periods as well as whole input periods.
 
 The loop that sets the output is first order. Its time constant is 0.22 ms at full scale and 0.29 ms at a tenth of full scale at tt (0.18 to 0.33 ms over the corners), from benches/rms_avg_gm.sp in the CI run of commit 409a672 on the schematic. The output ripple at 10 kHz is therefore near 2% of the reading by the first-order estimate 1/(4ωτ), which was not simulated, so average the output over whole input periods.
 
@@ -162,8 +164,6 @@ The tt column is read from the run's values file (build/signoff/arlen_rms/spec/v
 .. image:: rms_error.png
 
 .. image:: startup.png
-
-At enable the output pin carries a spike of about 15 µA for a few microseconds, when bias_en rises (start-up plot above, CI run of commit 409a672, schematic). Its cause has not been traced. Average the output only once READY is high.
 
 Known limits of this release
 ----------------------------

@@ -1,7 +1,7 @@
 Design notes
 ============
 
-These notes hold the device facts that the sizes were taken from, and every design failure met so far with its cause and fix. Every figure here comes from schematic simulation in ngspice with the sky130A models, in design runs of the block's own benches (benches/<block>_*.sp, run with ``signoff sim`` at tt unless a corner is named) made while the block was built. They record the state before and after each fix, so they are not the figures of the CI run, which the datasheet gives.
+These notes hold the device facts that the sizes were taken from, and every design failure met so far with its cause and fix. Every figure here comes from schematic simulation in ngspice with the sky130A models, in design runs of the block's own benches (benches/<block>_*.sp, run with ``signoff sim`` at tt unless a corner is named) made while the block was built; the Drawn core section names its extracted runs. They record the state before and after each fix, so they are not the figures of the CI run, which the datasheet gives.
 
 Device facts
 ------------
@@ -308,7 +308,7 @@ Mismatch of the chopped comparison
    Under the 20 fixed-seed samples at a tenth of full scale (tt), the mean ISQ is −2.9 nA with a sigma of 3.1 nA with the chop running, and −8.9 nA with a sigma of 22.0 nA with the chop held high. The reading error then has a sigma of 0.44% (3-sigma from −1.74% to +0.91%) against 3.12% with the chop stopped and 8% in the first cut. The same seeds drew 0.59% before the two power-down switches of pcs were added, because every added device moves the draws, and the per-device run below predicts 0.57%. The row (±1.5%) stays missed. What chopping cannot cancel is left, which is the I_R:IFB array ratio and the M3:M2 copy of each loop. The copy's error is an odd term that a loop carries only while it is the replica.
 
 Mismatch contributions
-   Each matched device's threshold was stepped by its own sigma, one at a time (tools/dcmatch.py with the rms_sqdiv line of ``make dcmatch``: benches/rms_sqdiv_law.sp at tt, a tenth of full scale, 50 kHz, chop running, six chop periods, schematic). The run was made on commit efb6209, before the pcs diode was widened and its two power-down switches were added, and the root sum of squares over its 147 devices predicts a sigma of 0.57% of reading. Array units are grouped, with every copy counted. The same run on the first cut predicted 6.9%, led by the replica reversal (4.9% from its diode unit and 3.5% from its two output units) and the PMOS mirrors (1.2 to 1.7% a side). The six-period window catches part of the 1.7 kHz beat, which shifts every run alike, so the changes hold though the nominal does not.
+   Each matched device's threshold was stepped by its own sigma, one at a time (tools/dcmatch.py with the rms_sqdiv line of ``make dcmatch``: benches/rms_sqdiv_law.sp at tt, a tenth of full scale, 50 kHz, chop running, six chop periods, schematic). The run was made during the chop work, whose commits were squashed into commit 60b30cd, before the pcs diode was widened and its two power-down switches were added, and the root sum of squares over its 147 devices predicts a sigma of 0.57% of reading. Array units are grouped, with every copy counted. The same run on the first cut predicted 6.9%, led by the replica reversal (4.9% from its diode unit and 3.5% from its two output units) and the PMOS mirrors (1.2 to 1.7% a side). The six-period window catches part of the 1.7 kHz beat, which shifts every run alike, so the changes hold though the nominal does not.
 
    .. list-table::
       :header-rows: 1
@@ -1039,3 +1039,113 @@ Output spike at enable
 
 Settling time of the whole-detector benches
    A power-up run at 10 mV rms, 50 kHz, range A (tt, schematic, before the chop) put the output, averaged over each input period, within 0.33% of its final value 1.0 ms after enable, 1.1% high just after boost ends, within 0.03% at 2.0 ms and within 0.01% from 2.5 ms on. The RMS error window was moved from 3.0 to 3.4 ms to 2.4 to 2.8 ms, the supply disturbance now starts at 2.4 ms, and the power-up bench takes its final value from 4.6 to 5.0 ms. One range-change run (10.6 ms) took 12.3 minutes of CPU at tt.
+
+Drawn core
+----------
+
+rms_sqdiv is drawn by layout/rms_sqdiv.py on klayout.db, device by device from the kit's layers, because the kit's KLayout PCells do not load on this machine. ``make layout`` writes build/layout/rms_sqdiv.gds, and LVS compares it with circuit/rms_sqdiv.spice, which carries no wire-load estimates since the core was drawn: every configuration that lists the layout simulates the extracted netlist instead. ``make doc/rms_sqdiv_layout.png`` renders the picture (layout/plot_layout.py). The core measures 362 × 641 µm, and signoff reports 231,860 µm² (rms_sqdiv.area_um2).
+
+Floorplan
+~~~~~~~~~
+
+The groups are stacked in one column, each in its own tap ring. From the bottom they are the PMOS bias diode, floor stack and switches, the NMOS bias and switches with the ncs follower and the pcs diode, the two 30 × 30 µm MIM capacitors that hold ncs and pcs, the IFB array, the reversal mirror, the loop array, the deep n-well row with M1a, M1b and M4, the NMOS switches of the mirror cascodes, the loop mirrors with their cascodes and the PMOS switches of those cascodes, and the Ib source. Each row drops its sources and drains on met1 to met2 tracks under it and raises its gates to met2 tracks over it. Every net has a met3 trunk at the left edge, and the ports are labelled on their trunks.
+
+Every row has a tap strip under it and one over its gates. Rows taller than 20 µm also have a strip in each gap, so no diffusion is more than 15 µm from a tap. M1a and M1b are drawn as halves of 32/17 and M4 as halves of 34/17, each half in its own p-well over one deep n-well, with its tap ring at its source.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Group
+     - Arrangement, from the left
+   * - Loop array
+     - M2 and M6 as halves of 34/17 and M3 as halves of 34.3/17, both loops: D 2a 3b 3a 2b 6 6 2b 3a 3b 2a D, and their cascodes as halves of 40/2 in the same order in the row below
+   * - Deep n-well row
+     - 1a 1b 4 4 1b 1a, one p-well for each half
+   * - Loop mirrors
+     - 290/8 units of 15 fingers in eight rows of two: da oa, ob db, db ob, oa da, then the same four rows in reverse, with a dummy finger at each row end, so that the four devices share one centroid
+   * - IFB array
+     - 16/16 units in two rows of 15 between dummies: r f r f r r f c f r r f r f r and r f r r f r f r f r f r r f r (f input diode, r I_R, c Ib copy)
+   * - Reversal mirror
+     - 80/4 units D 1 2 2 1 D, 160/4 cascodes 1d 2q 2d 1q
+   * - Ib source
+     - the diode unit in the middle of its twelve, dummies at the ends
+
+Wiring capacitance
+~~~~~~~~~~~~~~~~~~
+
+signoff's extraction (capacitance only) finds 16.9 pF of wiring (rms_sqdiv.wiring_fF), of which 9.7 pF lies between VDD and VSS, mostly the n-well and deep n-well. Node A carries about 410 fF against its 50 fF estimate, half of it the junction of the M1 p-wells to the deep n-well, which does not move the law because the M2 and M3 gates already hold far more. The steered cascode gates carry 58 to 72 fF (mirror cascodes), 64 fF (I_R cascodes) and 105 to 118 fF (reversal cascodes).
+
+Results
+~~~~~~~
+
+The checks are from ``signoff run signoff/rms_sqdiv.toml`` on commit 3dc4c31, which ended SIGNOFF PASS; the schematic column is ``signoff sim signoff/rms_sqdiv.toml rms_sqdiv_law --schematic --samples 0`` on the same commit, on circuit/rms_sqdiv.spice without wire-load estimates. Both run benches/rms_sqdiv_law.sp, averaged over whole chop periods.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, the kit's KLayout deck and Magic's full rules
+     - no violation
+   * - LVS
+     - match
+   * - Planted slip (one IFB unit drawn into the I_R array, tests/faults/ifb_unit_swap.patch)
+     - caught by LVS
+   * - sqdiv_law, extracted, ±2.5%
+     - met at every corner
+   * - Area (rms_sqdiv.area_um2)
+     - 231,860 µm²
+   * - Wiring capacitance (rms_sqdiv.wiring_fF)
+     - 16.9 pF
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Level
+     - sqdiv_law, extracted
+     - sqdiv_law, schematic
+   * - tt
+     - 0.1
+     - −0.59%
+     - −0.56%
+   * - tt
+     - 1.0
+     - +1.03%
+     - +1.05%
+   * - slow_cold
+     - 0.1
+     - −1.14%
+     - −1.11%
+   * - slow_cold
+     - 1.0
+     - +0.72%
+     - +0.75%
+   * - fast_hot
+     - 0.1
+     - −0.58%
+     - −0.54%
+   * - fast_hot
+     - 1.0
+     - +1.09%
+     - +1.10%
+
+The wiring moves the law by 0.04% or less. The worst point, −1.14% at slow_cold and a tenth of full scale, is inside the project's own ±1.5% row (sqdiv_law in the detector's configuration) too.
+
+Failures and fixes
+~~~~~~~~~~~~~~~~~~
+
+Met3 under its least area
+   In the first test cell a trunk with one via was 0.16 µm² of met3, under the 0.24 µm² minimum (m3.6). Trunks now run 0.35 µm past their end vias.
+
+Diffusion out of latch-up reach
+   The first full DRC found 283 LU.3, 138 LU.2 and one LU.2.1 markers, because the tap rings alone left the middle of 29 µm PMOS fingers, 34 µm loop devices and the two-finger M4 more than 15 µm from a tap. Every row got a tap strip under it, rows taller than 20 µm a strip in every gap, the mirror units 15 fingers of 19.3 µm, and M4 two halves in two p-wells.
+
+Contacts too close where strips met the ring
+   The new strips put their contacts on top of the ring's (licon.2, 129 markers). Strip contacts now stop 1.0 µm from the ends, and 0.8 µm in the gap strips.
+
+Steered gates coupled to each other
+   On the chopped core as it stood before its cascode-bias follower (a state of the chop work that was squashed into commit 60b30cd), the first extraction moved the law by −1.5% at a tenth of full scale and +3.8% at full scale at tt. Putting the capacitances back into the extracted devices one group at a time showed that those on the chop and steered-gate nets did all of it, mostly 53 to 71 fF between adjacent met3 trunks of gates that switch in opposite directions, and 46 fF from chopb to ncas. Each chop net got a VSS trunk on either side, the switches of the mirror cascodes were moved beside those cascodes, and VDD tracks were put between their gate tracks, which left −0.5% and +1.0%. What remained came from the NMOS steered gates alone (+1.25% at full scale), whose charge was then drawn from the ncas diode. On the schematic ncas fell from 0.72 V to 0.05 V at each edge (tt, full scale), so every femtofarad on those gates counted. Once the steered gates were fed from the ncs follower and the pcs diode with their MIM capacitors, the layout's share fell to 0.04% or less.
+
+Latch-up reach lost over a tall gate channel
+   With 13 gate tracks over the cascode row, the top of its 19.3 µm fingers was again more than 15 µm from a tap (LU.3, 185 markers). The tap strip over every row's gates mended it without adding area.

@@ -45,7 +45,7 @@ The project's own rows (block benches, loop margins, power-down, the 100 kHz sma
 
 ## Using it
 
-You need the tools of the design machine on your PATH: ngspice 45 with its d_cosim library for Icarus, Icarus Verilog, Python 3 with NumPy, and `signoff`, the project's sign-off command. Only a run of `signoff` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is on the list in signoff/pending, which is printed at the end of every CI run.
+You need the tools of the design machine on your PATH: ngspice 45 with its d_cosim library for Icarus, Icarus Verilog, Magic and Netgen (for the drawn core's checks), Python 3 with NumPy, a Python with the klayout module (`PYTHON_EXE` if set, else `python3`; the layout script imports klayout.db), and `signoff`, the project's sign-off command, which the project needs and does not carry. Only a run of `signoff` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is on the list in signoff/pending, which is printed at the end of every CI run.
 
 Run the main bench (RMS error at the typical corner, 100 mV rms, 50 kHz, range A):
 
@@ -55,7 +55,15 @@ Run the tests (the RMS error script's own tests, then `signoff run` on every con
 
     make test
 
-Both commands build what they need, starting with the control logic for ngspice's d_cosim. `bash .ci/run` installs the packages as well, then runs `make test`.
+Both commands build what they need: the control logic for ngspice's d_cosim and the drawn core's GDS (`make layout`, build/layout/rms_sqdiv.gds). `bash .ci/run` installs the packages as well, then runs `make test`.
+
+Runs that CI does not make, for design work:
+
+    make dcmatch       # step each matched device's threshold by its own sigma, one block at a time
+    make crossings     # the block benches and the whole detector at the four crossings of benches/crossings.toml
+    make doc/rms_sqdiv_layout.png   # render the layout picture again
+
+Their results, with the commands and the commits they ran on, are in doc/design_notes.rst.
 
 ## Contents
 
@@ -64,9 +72,10 @@ Both commands build what they need, starting with the control logic for ngspice'
 | circuit/ | One SPICE subcircuit per block, the levels rms_afe and arlen_rms, and the scripts that type out the regular arrays |
 | benches/ | Plain ngspice decks, one per bench, and the drive shared by the whole-detector benches |
 | rtl/ | rms_ctrl.sv, the control logic |
-| tools/ | rms_error.py, which computes the RMS error of a transient run |
+| layout/ | rms_sqdiv.py, which draws the squarer/divider core on klayout.db (`make layout` writes build/layout/rms_sqdiv.gds), and plot_layout.py, which renders its picture |
+| tools/ | rms_error.py, which computes the RMS error of a transient run; dcmatch.py, the per-device mismatch run of `make dcmatch`; plot_datasheet.py, the datasheet's plots |
 | tests/ | Tests of the script, their cases, and the planted faults |
-| signoff/ | The configuration, the copy of the locked limits, and the pending list |
+| signoff/ | The detector's configuration (arlen_rms.toml), the drawn core's (rms_sqdiv.toml), the copies of the locked limits, and the pending list |
 | doc/ | Datasheet, design notes and the design review table |
 
 The blocks are hand-written SPICE subcircuits rather than xschem schematics. This departure is listed on the pending list under the key xschem.
