@@ -68,10 +68,11 @@ test-scripts:
 	$(PYTHON) tests/test_rms_error.py
 
 signoff: logic layout
-	@for config in $(CONFIGS); do \
+	@failed=""; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "signoff failed on:$$failed"; exit 1; fi
 
 clean:
 	rm -rf build
