@@ -31,7 +31,7 @@ Pins
      - Common mode 0.75 V ± 50 mV. Input resistance set by 1 MΩ res_high_po dividers on each side (design value)
    * - IBIAS
      - analog in
-     - 10 µA sunk by a diode that stays connected in power-down (0.87 V at the pin at tt, from benches/rms_bias_copy.sp in the CI run of commit 409a672, schematic)
+     - 10 µA sunk by a diode that stays connected in power-down (0.86 V at the pin at tt, from benches/rms_bias_copy.sp in the CI run of commit e4b297d, schematic)
    * - IOUT
      - analog out
      - Output current sourced into a node held between 0.4 and 1.2 V
@@ -58,12 +58,12 @@ After EN rises, the control logic sets bias_en on the second clock edge of its s
 
 While bias_en is high, the logic toggles a chop signal on every rising clock edge, 16.384 kHz. The squarer/divider has two identical loops, and the chop exchanges their roles, one squaring the input and the other the DC replica, by steering cascode gates only, so the mismatch of the two loops averages out over each chop period. The output then carries a small ripple at the chop frequency and its harmonics; average it over whole chop periods as well as whole input periods.
 
-The loop that sets the output is first order. Its time constant is 0.22 ms at full scale and 0.29 ms at a tenth of full scale at tt (0.18 to 0.33 ms over the corners), from benches/rms_avg_gm.sp in the CI run of commit 409a672 on the schematic. The output ripple at 10 kHz is therefore near 2% of the reading by the first-order estimate 1/(4ωτ), which was not simulated, so average the output over whole input periods.
+The loop that sets the output is first order. Its time constant is 0.26 ms at full scale and 0.32 ms at a tenth of full scale at tt (0.21 to 0.37 ms over the corners), from benches/rms_avg_gm.sp in the CI run of commit e4b297d on the schematic. The output ripple at 10 kHz is therefore near 2% of the reading by the first-order estimate 1/(4ωτ), which was not simulated, so average the output over whole input periods.
 
 Performance
 -----------
 
-The figures come from schematic simulation in the CI run of commit 409a672 (``signoff run signoff/arlen_rms.toml``), over tt (27 °C, 1.8 V), slow_cold (ss, 0 °C, 1.62 V, high passives) and fast_hot (ff, 70 °C, 1.98 V, low passives). No figure comes from an extracted layout yet.
+The figures come from the CI run of commit e4b297d (``bash .ci/run`` on a clean clone, which runs ``signoff run signoff/arlen_rms.toml``), over tt (27 °C, 1.8 V), slow_cold (ss, 0 °C, 1.62 V, high passives) and fast_hot (ff, 70 °C, 1.98 V, low passives). Every block is at transistor level; the squarer/divider is its extracted layout (capacitance only) and the other blocks are schematics. The range-change figures at tt and slow_cold come from ``signoff sim signoff/arlen_rms.toml range_change --corner tt,slow_cold --samples 0`` on commit 411881b, since those two runs outran the bench's former 40-minute time-out in the CI run; the fast_hot figure is the CI run's.
 
 .. list-table::
    :header-rows: 1
@@ -75,68 +75,78 @@ The figures come from schematic simulation in the CI run of commit 409a672 (``si
      - Limit
    * - RMS error
      - 100 mV rms, 50 kHz, range A
-     - −0.78%
+     - +1.13%
      - (tt only)
      - ±3%
    * - RMS error
      - 10 mV rms, 10 kHz, range A
-     - −0.85%
-     - −1.29%
+     - −0.13%
+     - −0.54%
      - ±8%
    * - RMS error
      - 100 mV rms, 100 kHz, range A
-     - −0.68%
-     - −2.61%
+     - +1.05%
+     - +1.31%
      - ±8%
    * - RMS error
      - 10 mV rms, 100 kHz, range A
-     - −1.61%
-     - −1.98%
+     - −0.84%
+     - −1.36%
      - ±8%
    * - RMS error
      - 30 mV rms, 50 kHz, range B
-     - −1.14%
-     - −1.37%
+     - −0.63%
+     - −1.03%
      - ±8%
    * - RMS error
      - 30 mV rms, 100 kHz, range B
-     - −1.62%
-     - −1.81%
+     - −0.86%
+     - −1.28%
      - ±8%
    * - RMS error
      - 300 mV rms, 50 kHz, range B
-     - −0.76%
-     - −2.83%
+     - +1.18%
+     - +1.79%
      - ±8%
-   * - RMS error, mismatch (3-sigma, 20 samples)
+   * - RMS error, mismatch (3-sigma about the mean, 20 samples)
      - 30 mV rms, 50 kHz, range A
-     - −27.5%
+     - −2.54% to +4.19%
      - (tt only)
-     - ±8%, missed
-   * - RMS error, mismatch (3-sigma, 20 samples)
+     - ±8%
+   * - RMS error, mismatch (3-sigma about the mean, 20 samples)
      - 10 mV rms, 50 kHz, range A
-     - −38.4%
+     - −4.50% to +3.98%
      - (tt only)
-     - ±8%, missed
+     - ±8%
    * - Output shift
      - 20 mV p-p, 1 MHz supply square wave, 10 mV rms
-     - 0.033% of full scale
-     - 0.033% of full scale
+     - 0.061% of full scale
+     - 0.061% of full scale
      - 2%
    * - Output error 4 ms after power-up
      - 10 mV rms, 50 kHz, range A
-     - 0.009% of final
-     - 0.009% of final
+     - 0.34% of final
+     - 0.34% of final
+     - 2%
+   * - Largest output during power-up
+     - 10 mV rms, 50 kHz, range A
+     - 0.32 of full scale
+     - 0.87 of full scale (fast_hot)
+     - 1.5
+   * - Output error 4 ms after a change of RANGE, each way
+     - 100 mV rms, 50 kHz, range A to B and back
+     - 0.14% of final
+     - 0.20% of final (fast_hot)
      - 2%
    * - Supply current
      - full scale, either range
-     - 376 µA
+     - 423 µA
      - (tt only)
      - 500 µA
    * - Supply current after EN falls
      - from full scale
-     - 0.007 µA
-     - 0.070 µA
+     - 0.023 µA
+     - 0.168 µA
      - 1 µA
    * - CMFB phase margin
      - both ranges
@@ -145,18 +155,28 @@ The figures come from schematic simulation in the CI run of commit 409a672 (``si
      - ≥ 55°
    * - Servo loop phase margin
      - both ranges
-     - 76.5°
+     - 76.4°
      - 70.2°
+     - ≥ 60°
+   * - V-to-I offset loop phase margin
+     - both ranges
+     - 84.1°
+     - 83.4°
      - ≥ 60°
    * - RMS loop phase margin
      - DC input of 10 and 100 mV
-     - 89.4°
-     - 89.2°
+     - 83.9°
+     - 83.3°
      - ≥ 60°
    * - Bandgap loop phase margin
      -
-     - 90.4°
-     - 90.3°
+     - 68.8°
+     - 66.1°
+     - ≥ 60°
+   * - Scaler servo phase margin
+     - a tenth of full scale and full scale
+     - 67.4°
+     - 66.45°
      - ≥ 60°
 
 The tt column is read from the run's values file (build/signoff/arlen_rms/spec/values.csv), and the worst column from its table. The first plot shows every accuracy point of that run, and the second the output at start-up at 100 mV rms and 50 kHz on range A at tt, from the same run. Both are drawn by tools/plot_datasheet.py from the run's folder.
@@ -165,12 +185,27 @@ The tt column is read from the run's values file (build/signoff/arlen_rms/spec/v
 
 .. image:: startup.png
 
+The drawn core
+--------------
+
+The squarer/divider is drawn by layout/rms_sqdiv.py and checked on its own by ``signoff run signoff/rms_sqdiv.toml``, which on commit 411881b ended SIGNOFF PASS: no error in the kit's KLayout DRC deck or in Magic's full rules, an LVS match with circuit/rms_sqdiv.spice, a planted layout slip caught, and the law of the extracted core within its ±2.5% at every corner (−1.14% at slow_cold and a tenth of full scale, +1.09% at fast_hot and full scale). It measures 362 × 641 µm, 231,860 µm², and carries 16.9 pF of extracted wiring capacitance, most of it between the supplies. The two loops are interdigitated in common centroid with dummies at the array ends, the four PMOS mirror units and the reversal halves share their centroids, the IFB array's 12, 17 and 1 units are interleaved, every matched group sits in its own tap ring, and M1 and M4 sit in isolated p-wells over deep n-well.
+
+.. image:: rms_sqdiv_layout.png
+
+The picture is rendered from the GDS that ``make layout`` writes (``make doc/rms_sqdiv_layout.png``). The other four blocks are not drawn yet.
+
+Verification
+------------
+
+``bash .ci/run`` installs what it needs and runs ``make test``: the RMS error script's own tests, then ``signoff run`` on every configuration in signoff/. The detector's configuration runs every row above and the project's block rows on 8 cores, at the three corners and with 20 fixed-seed mismatch samples at tt for each mismatch row, and plants a replica array one unit short, in schematic and drawing alike, which the typical RMS error row must catch. The drawn core's configuration runs DRC, LVS, extraction and its law row, and plants an IFB unit drawn into the I_R array, which LVS must catch. The CI run of commit e4b297d took 136 minutes (8,174 s) on 8 cores, against the 30 minutes aimed at: its signoff spec group alone took 127 minutes, because each whole-detector transient takes 6.5 to 9 minutes of CPU and the range-change run more than 40. That run ended SIGNOFF FAIL on the range-change time-out alone, every other failing row being on the pending list, and stopped before the drawn core's configuration; the time-out was raised to 120 minutes and that bench was run again at tt and slow_cold, as the Performance section names. What was not run at all is listed on signoff/pending under unrun_checks.
+
 Known limits of this release
 ----------------------------
 
-Every row of the specification that is not met yet is on the pending list (signoff/pending), with its best figure. The points that matter most to a user are these, with figures from the CI run of commit 409a672 on the schematic:
+Every row of the specification that is not met yet is on the pending list (signoff/pending), with its best figure. The points that matter most to a user are these, with figures from the CI run of commit e4b297d (squarer/divider extracted, other blocks schematic):
 
-- The error under mismatch is far outside ±8% (3-sigma of −27.5% at 30 mV and −38.4% at 10 mV). It is led by the squarer comparison, the gain reference's weak-inversion scaler and the conveyor's output legs, whose block mismatch rows all miss. Treat readings of a single part as uncalibrated until this is mended.
-- A pulse train of crest factor 2.5 reads about 20% low at a tenth of full scale and about 6% low at full scale on the squarer's own bench (benches/rms_sqdiv_law.sp), because the DC replica matches a sine, not pulses.
-- The output time constant at full scale is 0.18 ms at fast_hot, so by the first-order estimate the 10 kHz ripple can reach 2.5% of reading there (not simulated).
-- The real-number model, the logic bench, the reset test and the logic's OpenROAD flow are not built, and the core is not drawn.
+- A pulse train of crest factor 2.5 reads about 16% low at a tenth of full scale and about 3% low at full scale on the squarer's own bench (benches/rms_sqdiv_law.sp, tt; −17.5% at slow_cold), because the DC replica matches a sine, not pulses. Readings of signals other than sines carry this error.
+- Under mismatch the reading holds ±8% (3-sigma −4.50% to +3.98% at 10 mV), but three block rows still miss their own budgets: the DC at the V-to-I output (0.56 µA 3-sigma against 0.2 µA), the conveyor's push and pull difference (5.8% against 1.5% at a tenth of full scale) and the squarer's comparison (−1.70% against ±1.5%).
+- The squarer/divider draws 158 to 162 µA at full scale against the project's 125 µA, which leaves the whole detector at 423 µA against the 500 µA limit.
+- The output carries ripple at the 16.384 kHz chop and its harmonics; its size was not simulated as a figure, so average the output over whole chop periods.
+- The real-number model, the logic bench, the reset test and the logic's OpenROAD flow are not built, and only the squarer/divider is drawn.

@@ -230,7 +230,7 @@ Mismatch contributions
 Squarer/divider
 ~~~~~~~~~~~~~~~
 
-The core has two identical loops, A and B, each at the first cut's signal-loop sizes with its own 290/8 PMOS unity mirror, and they share the M4-over-M6 stack. Chop exchanges their roles at every edge. With chop high, loop A takes io_a and squares the signal, loop B takes I_R, and reversal half 1 is the diode, and with chop low every role is swapped. Every steered current has one cascode per destination and is switched only at the cascode gates (Msw_* switches), so no drain moves at an edge. The NMOS gates are driven from ncs, an NMOS follower that also biases every NMOS array cascode, and the PMOS gates from pcs, an NMOS diode that also biases the loop mirrors' diode-side cascodes. The IFB array has 12 units of 16/16, I_R is 17 of them, and the Ib copy is one.
+The core has two identical loops, A and B, each at the first cut's signal-loop sizes with its own 290/8 PMOS unity mirror, and they share the M4-over-M6 stack. Chop exchanges their roles at every edge. With chop high, loop A takes io_a and squares the signal, loop B takes I_R, and reversal half 1 is the diode, and with chop low every role is swapped. Every steered current has one cascode per destination and is switched only at the cascode gates (Msw_* switches), so no drain moves at an edge. The NMOS gates are driven from ncs, an NMOS follower that also biases every NMOS array cascode, and the PMOS gates from pcs, an NMOS diode that also biases the loop mirrors' diode-side cascodes. The IFB array has 12 units of 16/16, I_R is 17 of them, and the Ib copy is one. The first cut's array had 24, 17 and 2 units of 4/8, since its replica loop was half size and took I_R/2; with a full-size second loop the replica takes the whole I_R = (17/12)·IFB, and 12, 17 and 1 units of four times the area keep every ratio. The drawing interleaves these 30 units.
 
 The law error left after chopping is cancelled by two device ratios of each loop. M1 is 4 µm narrower than M2 (64/17 against 68/17), which moves the error by about 0.8% per µm at full scale and 0.25% per µm at a tenth, and M3 is 0.6 µm wider than M2, which adds about 1.35% for each 1% of width at every level. The table gives the chopped law error (benches/rms_sqdiv_law.sp, chop running, ten chop periods, schematic).
 
@@ -304,8 +304,11 @@ Power-down leak of 124 nA at fast_hot
 Copies short of headroom at slow_cold
    With pcs from a 1/2 diode the loop mirrors' output units kept only 38 mV over Vdsat at 4Ib (benches/rms_sqdiv_headroom.sp, slow_cold). A 1.5/2 diode lowers pcs and gives 74 mV, and the isq cascodes keep 172 mV at fast_hot.
 
+Headroom margins lost on the extracted core
+   The first run of the block benches on the drawn core (``make crossings`` on commit 3dc4c31) gave no value for the four headroom rows, because benches/rms_sqdiv_headroom.sp read VDS and Vdsat of M1a, the Ib mirror and the loop mirror by their device names, and the extracted netlist renumbers its devices. The bench now holds a replica of each watched device, a kit device of the same size whose terminals follow that device's nets through controlled sources. On the schematic it reads what the device probes read (M1 53.28 mV and the Ib source 51.32 mV at slow_cold), and on the extracted core 51.70 mV and 51.56 mV (``signoff sim signoff/arlen_rms.toml rms_sqdiv_headroom --corner slow_cold``, with and without ``--schematic``, commit 430319d).
+
 Mismatch of the chopped comparison
-   Under the 20 fixed-seed samples at a tenth of full scale (tt), the mean ISQ is −2.9 nA with a sigma of 3.1 nA with the chop running, and −8.9 nA with a sigma of 22.0 nA with the chop held high. The reading error then has a sigma of 0.44% (3-sigma from −1.74% to +0.91%) against 3.12% with the chop stopped and 8% in the first cut. The same seeds drew 0.59% before the two power-down switches of pcs were added, because every added device moves the draws, and the per-device run below predicts 0.57%. The row (±1.5%) stays missed. What chopping cannot cancel is left, which is the I_R:IFB array ratio and the M3:M2 copy of each loop. The copy's error is an odd term that a loop carries only while it is the replica.
+   Under the 20 fixed-seed samples at a tenth of full scale (tt), the mean ISQ is −2.9 nA with a sigma of 3.1 nA with the chop running, and −8.9 nA with a sigma of 22.0 nA with the chop held high. The reading error then has a sigma of 0.44% (3-sigma from −1.74% to +0.91%) against 3.12% with the chop stopped and 8% in the first cut. The same seeds drew 0.59% before the two power-down switches of pcs were added, because every added device moves the draws, and the per-device run below predicts 0.57%. On the drawn core the same 20 samples give a 3-sigma of −1.70% to +0.58% (``signoff sim signoff/arlen_rms.toml rms_sqdiv_law --corner tt --samples 20 --at level=0.1 --at fin=50e3 --at pulse=0`` on commit e4b297d, extracted core). The row (±1.5%) stays missed. What chopping cannot cancel is left, which is the I_R:IFB array ratio and the M3:M2 copy of each loop. The copy's error is an odd term that a loop carries only while it is the replica.
 
 Mismatch contributions
    Each matched device's threshold was stepped by its own sigma, one at a time (tools/dcmatch.py with the rms_sqdiv line of ``make dcmatch``: benches/rms_sqdiv_law.sp at tt, a tenth of full scale, 50 kHz, chop running, six chop periods, schematic). The run was made during the chop work, whose commits were squashed into commit 60b30cd, before the pcs diode was widened and its two power-down switches were added, and the root sum of squares over its 147 devices predicts a sigma of 0.57% of reading. Array units are grouped, with every copy counted. The same run on the first cut predicted 6.9%, led by the replica reversal (4.9% from its diode unit and 3.5% from its two output units) and the PMOS mirrors (1.2 to 1.7% a side). The six-period window catches part of the 1.7 kHz beat, which shifts every run alike, so the changes hold though the nominal does not.
@@ -1040,6 +1043,12 @@ Output spike at enable
 Settling time of the whole-detector benches
    A power-up run at 10 mV rms, 50 kHz, range A (tt, schematic, before the chop) put the output, averaged over each input period, within 0.33% of its final value 1.0 ms after enable, 1.1% high just after boost ends, within 0.03% at 2.0 ms and within 0.01% from 2.5 ms on. The RMS error window was moved from 3.0 to 3.4 ms to 2.4 to 2.8 ms, the supply disturbance now starts at 2.4 ms, and the power-up bench takes its final value from 4.6 to 5.0 ms. One range-change run (10.6 ms) took 12.3 minutes of CPU at tt.
 
+Time of a whole-detector run
+   On the extracted core a whole-detector run of 2.8 ms takes 6.4 minutes of CPU at tt: the 20-sample mismatch run at 10 mV, 50 kHz, range A took 135 CPU-minutes for its 21 runs (``signoff sim signoff/arlen_rms.toml rms_error --corner tt --samples 20 --at vrms=0.01 --at fin=50e3 --at rng=0`` on commit 3dc4c31). The time step follows the chop and clock edges, about 0.115 µs on average, so the largest step allowed (one hundredth of the input period) rarely binds. Two ways to shorten it were timed at tt on copies of the bench, one run each at 10 mV. A print step of 0.5 µs with one twentieth of the input period as the largest step took 359 s at 10 kHz against 363 s, and at 50 kHz it moved the measured input rms by 0.19% and the reading by 0.39%, since 20 points a period integrate the square too coarsely. An error window of 2.0 to 2.4 ms in place of 2.4 to 2.8 ms read −0.97% against −0.61% at 50 kHz, because the 1.7 kHz beat between the chop's sixth harmonic and the 100 kHz ripple does not average out in 0.4 ms. With the relaxed step the earlier window took 374 s against 447 s, a sixth less; with the bench's own step the two timings (428 s and 352 s) came from runs under different loads and do not compare. The bench keeps its steps and its window: the power-up figure that would allow the earlier window was taken at tt before the chop, and the CI run of this issue ran on the 2.4 to 2.8 ms window. Moving the window after a power-up check at every corner is the next saving, and the CI time stands as measured in the datasheet.
+
+Range-change runs past their time-out
+   In the CI run of commit e4b297d the range-change runs at tt and slow_cold had not finished after the bench's 40 minutes, and the run ended SIGNOFF FAIL on that alone; the fast_hot run finished and read 0.20%. Unchopped at tt the same 10.6 ms had taken 12.3 minutes of CPU, but the chop's edges and the extracted core make each run about four times an RMS error run. The bench now has 120 minutes, and tt and slow_cold were run again on their own (``signoff sim signoff/arlen_rms.toml range_change --corner tt,slow_cold --samples 0``, commit 411881b): 0.14% at both, in 32.6 minutes each on an otherwise idle machine. The whole CI run took 136 minutes on 8 cores, its spec group 127.
+
 Drawn core
 ----------
 
@@ -1149,3 +1158,36 @@ Steered gates coupled to each other
 
 Latch-up reach lost over a tall gate channel
    With 13 gate tracks over the cascode row, the top of its 19.3 µm fingers was again more than 15 µm from a tap (LU.3, 185 markers). The tap strip over every row's gates mended it without adding area.
+
+Crossings
+---------
+
+The block benches and the whole detector were run once, outside CI, at four crossings of the specification's ranges that the three corners do not reach (benches/crossings.toml): slow_cold_hv (ss, 0 °C, 1.98 V, high passives), fast_hot_lv (ff, 70 °C, 1.62 V, low passives), slow_low_passives (ss, 27 °C, 1.8 V, low passives) and fast_high_passives (ff, 27 °C, 1.8 V, high passives). The run is ``make crossings`` on commit 3dc4c31, with rms_sqdiv as its extracted layout, and the headroom bench was run again after its fix with ``signoff sim benches/crossings.toml rms_sqdiv_headroom --corner slow_cold_hv,fast_hot_lv,slow_low_passives,fast_high_passives --samples 0`` on commit 430319d. The whole run took 21.6 minutes on 8 cores.
+
+.. list-table:: RMS error of the whole detector, 50 kHz, range A
+   :header-rows: 1
+
+   * - Crossing
+     - 10 mV rms
+     - 100 mV rms
+   * - slow_cold_hv
+     - +0.85%
+     - +1.51%
+   * - fast_hot_lv
+     - −1.75%
+     - +0.78%
+   * - slow_low_passives
+     - −2.46%
+     - −0.07%
+   * - fast_high_passives
+     - +0.89%
+     - +1.70%
+
+Every block row holds at the crossings but these:
+
+- avg_tau_fs: 0.198 ms at slow_low_passives against 0.2 ms. Low passives lower both C_int and the degeneration resistance that sets G, and each shortens τ; the slow transistors do not make up for it. It is listed on the pending list under crossings and was not mended here.
+- sqdiv_idd: 158.9 to 160.8 µA, as at the corners (pending).
+- sqdiv_law_crest, the stretch row: −16.5% at a tenth of full scale at slow_low_passives, as at the corners.
+- gref_scale_typ_fs, _tenth and _mid, rows of the typical corner only, read up to −1.65% at the crossings; their every-corner rows at ±3% hold.
+
+The headroom rows hold with room: M1 268 mV, the Ib source 82 mV (fast_hot_lv), VDD − V_G 520 mV, and the IFB pin at most 0.54 V. A design run on the schematic of the chopped blocks, before they were merged and the core was drawn, read −3.77% to +0.54% on the whole detector. The first cut's block run at the crossings found the gain reference failing at fast_hot_lv and the conveyor input resting at 0.738 V there; both were mended (Gain reference and Conveyor input level at 1.62 V, above).

@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import glob
 import os
 import sys
 
@@ -45,7 +46,7 @@ def plot_accuracy(values, output, run_name):
     axes.axhline(-8, color="grey", linestyle="--", linewidth=0.8)
     axes.set_xticks(range(len(names)), names, fontsize=7)
     axes.set_ylabel("RMS error (%)")
-    axes.set_title(f"RMS error, schematic, {run_name}", fontsize=9)
+    axes.set_title(f"RMS error, squarer/divider extracted, other blocks schematic, {run_name}", fontsize=8)
     axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(output, dpi=110)
@@ -65,7 +66,7 @@ def plot_settling(data_file, output, run_name):
     axes.plot((edges[:-1] + period / 2) * 1e3, numpy.array(means) * 1e6, color="navy", label="mean over each period")
     axes.set_xlabel("time after the start of the run (ms)")
     axes.set_ylabel("IOUT (uA)")
-    axes.set_title(f"Start-up at 100 mV rms, 50 kHz, range A, tt, schematic, {run_name}", fontsize=9)
+    axes.set_title(f"Start-up at 100 mV rms, 50 kHz, range A, tt, squarer/divider extracted, {run_name}", fontsize=8)
     axes.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(output, dpi=110)
@@ -79,11 +80,16 @@ def main():
     args = parser.parse_args()
 
     values = os.path.join(args.run, "spec", "values.csv")
-    settling = os.path.join(args.run, "spec", "rms_error", "tt_fin_50000.0_rng_0_vrms_0.1", "rms_error.txt")
-    for path in (values, settling):
-        if not os.path.isfile(path):
-            print(f"plot_datasheet: {path} is missing", file=sys.stderr)
-            return 1
+    if not os.path.isfile(values):
+        print(f"plot_datasheet: {values} is missing", file=sys.stderr)
+        return 1
+    # the typical run at 100 mV rms, 50 kHz, range A, whatever way the run folder writes its numbers
+    pattern = os.path.join(args.run, "spec", "rms_error", "tt_fin_50000*_rng_0*_vrms_0.1", "rms_error.txt")
+    found = [path for path in glob.glob(pattern) if "sample" not in path]
+    if len(found) != 1:
+        print(f"plot_datasheet: expected one run for {pattern}, found {len(found)}", file=sys.stderr)
+        return 1
+    settling = found[0]
     os.makedirs("doc", exist_ok=True)
     plot_accuracy(read_values(values), "doc/rms_error.png", args.name)
     plot_settling(settling, "doc/startup.png", args.name)
