@@ -64,7 +64,7 @@ Runs that CI does not make, for design work:
     make crossings     # the block benches and the whole detector at the four crossings of benches/crossings.toml
     make doc/rms_sqdiv_layout.png   # render the layout picture again
 
-Their results, with the commands and the commits they ran on, are in doc/design_notes.rst.
+Their results, with the commands and the commits they ran on, are in doc/design_notes.rst. The datasheet's plots are drawn from a finished run's folder by `python3 tools/plot_datasheet.py build/signoff/arlen_rms --name "..."`, which needs matplotlib.
 
 ## Contents
 
