@@ -3,7 +3,6 @@
 
 import argparse
 import csv
-import glob
 import os
 import sys
 
@@ -80,16 +79,11 @@ def main():
     args = parser.parse_args()
 
     values = os.path.join(args.run, "spec", "values.csv")
-    if not os.path.isfile(values):
-        print(f"plot_datasheet: {values} is missing", file=sys.stderr)
-        return 1
-    # the typical run at 100 mV rms, 50 kHz, range A, whatever way the run folder writes its numbers
-    pattern = os.path.join(args.run, "spec", "rms_error", "tt_fin_50000*_rng_0*_vrms_0.1", "rms_error.txt")
-    found = [path for path in glob.glob(pattern) if "sample" not in path]
-    if len(found) != 1:
-        print(f"plot_datasheet: expected one run for {pattern}, found {len(found)}", file=sys.stderr)
-        return 1
-    settling = found[0]
+    settling = os.path.join(args.run, "spec", "rms_error", "tt_fin_50000.0_rng_0_vrms_0.1", "rms_error.txt")
+    for path in (values, settling):
+        if not os.path.isfile(path):
+            print(f"plot_datasheet: {path} is missing", file=sys.stderr)
+            return 1
     os.makedirs("doc", exist_ok=True)
     plot_accuracy(read_values(values), "doc/rms_error.png", args.name)
     plot_settling(settling, "doc/startup.png", args.name)

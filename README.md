@@ -37,7 +37,7 @@ The figures below come from the CI run `bash .ci/run` on a clean clone of commit
 | Output error 4 ms after power-up, 10 mV rms | 2% of final | 0.34% | tt | met |
 | Supply current, range A, 100 mV rms | ≤ 500 µA | 423 µA | tt | met |
 | Supply current, range B, 300 mV rms | ≤ 500 µA | 423 µA | tt | met |
-| Squarer law of the drawn core (signoff/rms_sqdiv.toml, commit 411881b), a tenth and full scale | ±2.5% | −1.14% | slow_cold | met |
+| Squarer law of the drawn core, extracted (signoff/rms_sqdiv.toml, commit 411881b), a tenth and full scale | ±2.5% | −1.14% | slow_cold | met |
 | Model against transistors, 100 mV rms | ≤ 3% | none | | model not built, pending |
 | Crest-factor-2.5 extra error and 10 kHz ripple (model, stretch) | ≤ 5%, ≤ 2% | none | | model not built |
 | Logic bench, reset test and OpenROAD flow of the control logic | no failure, no negative slack | none | | not built, pending |
