@@ -1049,10 +1049,14 @@ Time of a whole-detector run
 Range-change runs past their time-out
    In the CI run of commit e4b297d the range-change runs at tt and slow_cold had not finished after the bench's 40 minutes, and the run ended SIGNOFF FAIL on that alone; the fast_hot run finished and read 0.20%. Unchopped at tt the same 10.6 ms had taken 12.3 minutes of CPU, but the chop's edges and the extracted core make each run about four times an RMS error run. The bench now has 120 minutes, and tt and slow_cold were run again on their own (``signoff sim signoff/arlen_rms.toml range_change --corner tt,slow_cold --samples 0``, commit 411881b): 0.14% at both, in 32.6 minutes each on an otherwise idle machine. The whole CI run took 136 minutes on 8 cores, its spec group 127.
 
+Runs too slow for CI's two hours
+   The landing CI of commit 1831f7a did not finish within its 7,200 s. One 0.4 ms piece of the RMS error run (tt, 100 mV, 50 kHz, range A, the bench's own steps) was timed with ngspice's ``rusage`` on copies of the run folder, two runs at a time, and showed two causes. First, ngspice lowers the time-step tolerance trtol from 7 to 1 for the whole circuit once an XSPICE device is in it (the log says "Reducing trtol to 1 for xspice 'A' devices"), and the logic's bridges are such devices: with ``set xtrtol=7`` the piece took 3,158 time points against 5,939, and 31.9 s against 54.9 s. The block benches, which carry no XSPICE device, always ran at trtol 7. Second, the extracted core had 528 transistors, one for each drawn gate, against 151 in its schematic: with each group of parallel gates merged into one instance, the same piece took 32.8 s against 76.8 s, and with groups of at most three, 30.5 s against 52.1 s. The kit's device models are subcircuits with their own binned models, so each instance costs more than its share of the device count suggests.
+   Fix: every whole-detector bench (rms_error, power_up, power_down, supply_current, supply_ripple, range_change) sets ``xtrtol=7``, and the core was redrawn with fewer, taller gates (Fewer gates in the drawn core, under Drawn core), 254 extracted transistors. Four RMS error points at tt on the first drawing, trtol 1 against 7 (``signoff sim`` on copies of benches/rms_error.sp, commit 1831f7a): 100 mV, 50 kHz, A +1.128% against +1.123%; 10 mV, 10 kHz, A −0.126% against −0.095%; 100 mV, 100 kHz, A +1.050% against +1.008%; 300 mV, 50 kHz, B +1.179% against +1.176%, so the tolerance moves a reading by 0.042 point at most. With both changes the 100 mV, 50 kHz run at tt (``signoff sim signoff/arlen_rms.toml rms_error --corner tt --samples 0 --at vrms=0.1 --at fin=50e3 --at rng=0``) read +1.140% and took 219 s of wall time beside two other runs, against 706 s for the same command on commit 1831f7a with the machine nearly idle. The range-change run at tt (``signoff sim signoff/arlen_rms.toml range_change --corner tt --samples 0``) read 0.135% and took 9.5 minutes against 32.6, and its time-out went back from 120 to 40 minutes.
+
 Drawn core
 ----------
 
-rms_sqdiv is drawn by layout/rms_sqdiv.py on klayout.db, device by device from the kit's layers, because the kit's KLayout PCells do not load on this machine. ``make layout`` writes build/layout/rms_sqdiv.gds, and LVS compares it with circuit/rms_sqdiv.spice, which carries no wire-load estimates since the core was drawn: every configuration that lists the layout simulates the extracted netlist instead. ``make doc/rms_sqdiv_layout.png`` renders the picture (layout/plot_layout.py). The core measures 362 × 641 µm, and signoff reports 231,860 µm² (rms_sqdiv.area_um2).
+rms_sqdiv is drawn by layout/rms_sqdiv.py on klayout.db, device by device from the kit's layers, because the kit's KLayout PCells do not load on this machine. ``make layout`` writes build/layout/rms_sqdiv.gds, and LVS compares it with circuit/rms_sqdiv.spice, which carries no wire-load estimates since the core was drawn: every configuration that lists the layout simulates the extracted netlist instead. ``make doc/rms_sqdiv_layout.png`` renders the picture (layout/plot_layout.py). The core measures 362 × 737 µm, and signoff reports 266,511 µm² (rms_sqdiv.area_um2). It was 362 × 641 µm (231,860 µm²) until its large devices were redrawn with fewer, taller gates to shorten every whole-detector run (Fewer gates in the drawn core, below).
 
 Floorplan
 ~~~~~~~~~
@@ -1067,17 +1071,17 @@ Every row has a tap strip under it and one over its gates. Rows taller than 20 �
    * - Group
      - Arrangement, from the left
    * - Loop array
-     - M2 and M6 as halves of 34/17 and M3 as halves of 34.3/17, both loops: D 2a 3b 3a 2b 6 6 2b 3a 3b 2a D, and their cascodes as halves of 40/2 in the same order in the row below
+     - M2 and M6 as halves of 34/17 and M3 as halves of 34.3/17, both loops: D 2a 3b 3a 2b 6 6 2b 3a 3b 2a D, and their cascodes as halves of 40/2, one gate each, in the same order in the row below
    * - Deep n-well row
      - 1a 1b 4 4 1b 1a, one p-well for each half
    * - Loop mirrors
-     - 290/8 units of 15 fingers in eight rows of two: da oa, ob db, db ob, oa da, then the same four rows in reverse, with a dummy finger at each row end, so that the four devices share one centroid
+     - 290/8 units of three gates of 96.7 µm in two rows of eight, da oa ob db db ob oa da over db ob oa da da oa ob db, with a dummy gate at each row end, so that the four devices share one centroid; their cascodes (160/2) have four gates
    * - IFB array
      - 16/16 units in two rows of 15 between dummies: r f r f r r f c f r r f r f r and r f r r f r f r f r f r r f r (f input diode, r I_R, c Ib copy)
    * - Reversal mirror
-     - 80/4 units D 1 2 2 1 D, 160/4 cascodes 1d 2q 2d 1q
+     - 80/4 units of two gates D 1 2 2 1 D, 160/4 cascodes of four gates 1d 2q 2d 1q
    * - Ib source
-     - the diode unit in the middle of its twelve, dummies at the ends
+     - the diode unit in the middle of its twelve, dummies at the ends; the 120/1 cascode has four gates
 
 Wiring capacitance
 ~~~~~~~~~~~~~~~~~~
@@ -1158,6 +1162,9 @@ Steered gates coupled to each other
 
 Latch-up reach lost over a tall gate channel
    With 13 gate tracks over the cascode row, the top of its 19.3 µm fingers was again more than 15 µm from a tap (LU.3, 185 markers). The tap strip over every row's gates mended it without adding area.
+
+Fewer gates in the drawn core
+   The first drawing had 528 transistors in its extracted netlist, one for each gate, against 151 devices in the schematic: each 290/8 mirror unit had 15 gates, and the cascodes 8 or 12. ngspice evaluates each extracted gate as a kit device of its own, and the whole-detector runs spent most of their time there (Runs too slow for CI's two hours, under Whole detector). The mirror units now have three gates of 96.7 µm in two rows of eight, the mirror and reversal cascodes four gates, the reversal units two, the loop cascodes one and the Ib source's cascode four, and the dummies match the new gate widths: the extracted netlist has 254 transistors. Every ratio, area and centroid is the same, so the law did not move: ``signoff run signoff/rms_sqdiv.toml`` on the redrawn core (commit COMMIT_A) ended SIGNOFF PASS, no DRC error, LVS match, the slip caught, and the law −0.60% and +1.04% (tt), −1.14% and +0.73% (slow_cold), −0.59% and +1.10% (fast_hot) at a tenth and full scale, within 0.01 point of the first drawing. The taller gates cost height: the core grew from 362 × 641 µm to 362 × 737 µm (266,511 µm²), and its wiring capacitance fell from 16.9 to 15.4 pF.
 
 Crossings
 ---------

@@ -400,10 +400,10 @@ def main(path):
     # place the reversal halves in common centroid
     half = {"1": "z1", "2": "z2"}
     box = group(sheet, route, "reversal mirror", x0, y, [
-        ([fet(N, (160, 4), 8, "nrev", "g_d1", "z1"), fet(N, (160, 4), 8, "isq", "g_s2", "z2"),
-          fet(N, (160, 4), 8, "nrev", "g_d2", "z2"), fet(N, (160, 4), 8, "isq", "g_s1", "z1")],
+        ([fet(N, (160, 4), 4, "nrev", "g_d1", "z1"), fet(N, (160, 4), 4, "isq", "g_s2", "z2"),
+          fet(N, (160, 4), 4, "nrev", "g_d2", "z2"), fet(N, (160, 4), 4, "isq", "g_s1", "z1")],
          ["VSS", "z1", "z2", "nrev", "isq"], ["g_d1", "g_s2", "g_d2", "g_s1"]),
-        ([dummy(N, 20, 4)] + [fet(N, (80, 4), 4, half[k], "nrev", "VSS") for k in "1221"] + [dummy(N, 20, 4)],
+        ([dummy(N, 40, 4)] + [fet(N, (80, 4), 2, half[k], "nrev", "VSS") for k in "1221"] + [dummy(N, 40, 4)],
          ["VSS", "z1", "z2"], ["nrev", "VSS"]),
     ], "p", "VSS")
     y = box[3] + 1.0
@@ -415,8 +415,8 @@ def main(path):
             "3b": ("d3b", "io_b", 34.3), "6": ("d6", "s4", 34)}
     order = "2a 3b 3a 2b 6 6 2b 3a 3b 2a".split()
     box = group(sheet, route, "loop array", x0, y, [
-        ([dummy(N, 20, 2)] + [fet(N, (40, 2), 2, cascode[k][0], "nlc", cascode[k][1]) for k in order]
-         + [dummy(N, 20, 2)],
+        ([dummy(N, 40, 2)] + [fet(N, (40, 2), 1, cascode[k][0], "nlc", cascode[k][1]) for k in order]
+         + [dummy(N, 40, 2)],
          ["VSS", "d2a", "io_a", "d3a", "pga", "d2b", "io_b", "d3b", "pgb", "d6", "s4"], ["nlc", "VSS"]),
         ([dummy(N, 34, 17)] + [fet(N, (loop[k][2], 17), 1, loop[k][0], loop[k][1], "VSS") for k in order]
          + [dummy(N, 34, 17)],
@@ -446,21 +446,23 @@ def main(path):
                [("g_qa", "chopb"), ("g_va", "chop"), ("g_qb", "chop"), ("g_vb", "chopb")]]
              + [fet(PS, (1, 0.15), 1, node, gate, "VDD") for node, gate in
                 [("g_qa", "chop"), ("g_va", "chopb"), ("g_qb", "chopb"), ("g_vb", "chop")]]
-             + [fet(P, (160, 2), 8, "pga", "pcs", "pda"), fet(P, (160, 2), 8, "isq", "g_qa", "poa"),
-                fet(P, (160, 2), 8, "nrev", "g_va", "poa"), fet(P, (160, 2), 8, "pgb", "pcs", "pdb"),
-                fet(P, (160, 2), 8, "isq", "g_qb", "pob"), fet(P, (160, 2), 8, "nrev", "g_vb", "pob")],
+             + [fet(P, (160, 2), 4, "pga", "pcs", "pda"), fet(P, (160, 2), 4, "isq", "g_qa", "poa"),
+                fet(P, (160, 2), 4, "nrev", "g_va", "poa"), fet(P, (160, 2), 4, "pgb", "pcs", "pdb"),
+                fet(P, (160, 2), 4, "isq", "g_qb", "pob"), fet(P, (160, 2), 4, "nrev", "g_vb", "pob")],
              ["VDD", "pcs", "g_qa", "g_va", "g_qb", "g_vb", "pda", "pga", "poa", "isq", "nrev", "pdb", "pgb", "pob"],
              ["chop", "chopb", "VDD", "pcs", "VDD", "g_qa", "VDD", "g_va", "VDD", "g_qb", "VDD", "g_vb", "VDD"])]
-    for line in ("da oa", "ob db", "db ob", "oa da", "oa da", "db ob", "ob db", "da oa"):
-        units = [fet(P, (290, 8), 15, *mirror[k], "VDD") for k in line.split()]
-        rows.append(([dummy(P, 290 / 15, 8)] + units + [dummy(P, 290 / 15, 8)],
+    # Two rows of eight units, each device's four at the array's centre; three gates a unit rather than fifteen
+    # keep the extracted core to fewer devices, which sets the time of every whole-detector run.
+    for line in ("da oa ob db db ob oa da", "db ob oa da da oa ob db"):
+        units = [fet(P, (290, 8), 3, *mirror[k], "VDD") for k in line.split()]
+        rows.append(([dummy(P, 290 / 3, 8)] + units + [dummy(P, 290 / 3, 8)],
                      ["VDD", "pda", "poa", "pdb", "pob"], ["pga", "pgb", "VDD"]))
     box = group(sheet, route, "loop mirrors", x0, y, rows, "n", "VDD")
     y = box[3] + 2.0
 
     # place the Ib source with its diode unit in the middle
     box = group(sheet, route, "Ib source", x0, y, [
-        ([fet(P, (10, 1), 1, "nib", "ib", "xb"), fet(P, (120, 1), 12, "vg", "ib", "yb")],
+        ([fet(P, (10, 1), 1, "nib", "ib", "xb"), fet(P, (120, 1), 4, "vg", "ib", "yb")],
          ["VDD", "xb", "nib", "yb", "vg"], ["ib"]),
         ([dummy(P, 10, 4)] + [fet(P, (10, 4), 1, "yb", "nib", "VDD") for _ in range(6)]
          + [fet(P, (10, 4), 1, "xb", "nib", "VDD")] + [fet(P, (10, 4), 1, "yb", "nib", "VDD") for _ in range(6)]
