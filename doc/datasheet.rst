@@ -31,7 +31,7 @@ Pins
      - Common mode 0.75 V ± 50 mV. Input resistance set by 1 MΩ res_high_po dividers on each side (design value)
    * - IBIAS
      - analog in
-     - 10 µA sunk by a diode that stays connected in power-down (0.86 V at the pin at tt, from benches/rms_bias_copy.sp in the CI run of commit e4b297d, schematic)
+     - 10 µA sunk by a diode that stays connected in power-down (0.86 V at the pin at tt, from benches/rms_bias_copy.sp in the CI run of commit a808e93, schematic)
    * - IOUT
      - analog out
      - Output current sourced into a node held between 0.4 and 1.2 V
@@ -58,12 +58,12 @@ After EN rises, the control logic sets bias_en on the second clock edge of its s
 
 While bias_en is high, the logic toggles a chop signal on every rising clock edge, 16.384 kHz. The squarer/divider has two identical loops, and the chop exchanges their roles, one squaring the input and the other the DC replica, by steering cascode gates only, so the mismatch of the two loops averages out over each chop period. The output then carries a small ripple at the chop frequency and its harmonics; average it over whole chop periods as well as whole input periods.
 
-The loop that sets the output is first order. Its time constant is 0.26 ms at full scale and 0.32 ms at a tenth of full scale at tt (0.21 to 0.37 ms over the corners), from benches/rms_avg_gm.sp in the CI run of commit e4b297d on the schematic. The output ripple at 10 kHz is therefore near 2% of the reading by the first-order estimate 1/(4ωτ), which was not simulated, so average the output over whole input periods.
+The loop that sets the output is first order. Its time constant is 0.26 ms at full scale and 0.32 ms at a tenth of full scale at tt (0.21 to 0.37 ms over the corners), from benches/rms_avg_gm.sp in the CI run of commit a808e93 on the schematic. The output ripple at 10 kHz is therefore near 2% of the reading by the first-order estimate 1/(4ωτ), which was not simulated, so average the output over whole input periods.
 
 Performance
 -----------
 
-The figures come from the CI run of commit e4b297d (``bash .ci/run`` on a clean clone, which runs ``signoff run signoff/arlen_rms.toml``), over tt (27 °C, 1.8 V), slow_cold (ss, 0 °C, 1.62 V, high passives) and fast_hot (ff, 70 °C, 1.98 V, low passives). Every block is at transistor level; the squarer/divider is its extracted layout (capacitance only) and the other blocks are schematics. The range-change figures at tt and slow_cold come from ``signoff sim signoff/arlen_rms.toml range_change --corner tt,slow_cold --samples 0`` on commit 411881b, since those two runs outran the bench's former 40-minute time-out in the CI run; the fast_hot figure is the CI run's.
+The figures come from the CI run of commit a808e93 (``bash .ci/run`` on a clean clone, which runs ``signoff run`` on every configuration in signoff/), over tt (27 °C, 1.8 V), slow_cold (ss, 0 °C, 1.62 V, high passives) and fast_hot (ff, 70 °C, 1.98 V, low passives). Every block is at transistor level; the squarer/divider is its extracted layout (capacitance only) and the other blocks are schematics.
 
 .. list-table::
    :header-rows: 1
@@ -75,68 +75,68 @@ The figures come from the CI run of commit e4b297d (``bash .ci/run`` on a clean 
      - Limit
    * - RMS error
      - 100 mV rms, 50 kHz, range A
-     - +1.13%
+     - +1.14%
      - (tt only)
      - ±3%
    * - RMS error
      - 10 mV rms, 10 kHz, range A
-     - −0.13%
-     - −0.54%
+     - −0.07%
+     - −0.49%
      - ±8%
    * - RMS error
      - 100 mV rms, 100 kHz, range A
-     - +1.05%
+     - +1.02%
      - +1.31%
      - ±8%
    * - RMS error
      - 10 mV rms, 100 kHz, range A
-     - −0.84%
-     - −1.36%
+     - −0.73%
+     - −1.24%
      - ±8%
    * - RMS error
      - 30 mV rms, 50 kHz, range B
-     - −0.63%
-     - −1.03%
+     - −0.43%
+     - −0.85%
      - ±8%
    * - RMS error
      - 30 mV rms, 100 kHz, range B
-     - −0.86%
-     - −1.28%
+     - −0.74%
+     - −1.17%
      - ±8%
    * - RMS error
      - 300 mV rms, 50 kHz, range B
-     - +1.18%
-     - +1.79%
+     - +1.20%
+     - +1.80%
      - ±8%
    * - RMS error, mismatch (3-sigma about the mean, 20 samples)
      - 30 mV rms, 50 kHz, range A
-     - −2.54% to +4.19%
+     - −1.00% to +2.53%
      - (tt only)
      - ±8%
    * - RMS error, mismatch (3-sigma about the mean, 20 samples)
      - 10 mV rms, 50 kHz, range A
-     - −4.50% to +3.98%
+     - −2.33% to +1.88%
      - (tt only)
      - ±8%
    * - Output shift
      - 20 mV p-p, 1 MHz supply square wave, 10 mV rms
-     - 0.061% of full scale
-     - 0.061% of full scale
+     - 0.047% of full scale
+     - 0.047% of full scale
      - 2%
    * - Output error 4 ms after power-up
      - 10 mV rms, 50 kHz, range A
-     - 0.34% of final
-     - 0.34% of final
+     - 0.25% of final
+     - 0.29% of final (fast_hot)
      - 2%
    * - Largest output during power-up
      - 10 mV rms, 50 kHz, range A
-     - 0.32 of full scale
-     - 0.87 of full scale (fast_hot)
+     - 0.41 of full scale
+     - 0.86 of full scale (fast_hot)
      - 1.5
    * - Output error 4 ms after a change of RANGE, each way
      - 100 mV rms, 50 kHz, range A to B and back
-     - 0.14% of final
-     - 0.20% of final (fast_hot)
+     - 0.13% of final
+     - 0.18% of final (fast_hot)
      - 2%
    * - Supply current
      - full scale, either range
@@ -165,7 +165,7 @@ The figures come from the CI run of commit e4b297d (``bash .ci/run`` on a clean 
      - ≥ 60°
    * - RMS loop phase margin
      - DC input of 10 and 100 mV
-     - 83.9°
+     - 84.0°
      - 83.3°
      - ≥ 60°
    * - Bandgap loop phase margin
@@ -176,7 +176,7 @@ The figures come from the CI run of commit e4b297d (``bash .ci/run`` on a clean 
    * - Scaler servo phase margin
      - a tenth of full scale and full scale
      - 67.4°
-     - 66.45°
+     - 66.5°
      - ≥ 60°
 
 The tt column is read from the run's values file (build/signoff/arlen_rms/spec/values.csv), and the worst column from its table. The first plot shows every accuracy point of that run, and the second the output at start-up at 100 mV rms and 50 kHz on range A at tt, from the same run. Both are drawn by tools/plot_datasheet.py from the run's folder.
@@ -188,7 +188,7 @@ The tt column is read from the run's values file (build/signoff/arlen_rms/spec/v
 The drawn core
 --------------
 
-The squarer/divider is drawn by layout/rms_sqdiv.py and checked on its own by ``signoff run signoff/rms_sqdiv.toml``, which on commit 411881b ended SIGNOFF PASS: no error in the kit's KLayout DRC deck or in Magic's full rules, an LVS match with circuit/rms_sqdiv.spice, a planted layout slip caught, and the law of the extracted core within its ±2.5% at every corner (−1.14% at slow_cold and a tenth of full scale, +1.09% at fast_hot and full scale). It measures 362 × 641 µm, 231,860 µm², and carries 16.9 pF of extracted wiring capacitance, most of it between the supplies. The two loops are interdigitated in common centroid with dummies at the array ends, the four PMOS mirror units and the reversal halves share their centroids, the IFB array's 12, 17 and 1 units are interleaved, every matched group sits in its own tap ring, and M1 and M4 sit in isolated p-wells over deep n-well.
+The squarer/divider is drawn by layout/rms_sqdiv.py and checked on its own by ``signoff run signoff/rms_sqdiv.toml``, which in the CI run of commit a808e93 ended SIGNOFF PASS: no error in the kit's KLayout DRC deck or in Magic's full rules, an LVS match with circuit/rms_sqdiv.spice, a planted layout slip caught, and the law of the extracted core within its ±2.5% at every corner (−1.14% at slow_cold and a tenth of full scale, +1.10% at fast_hot and full scale). It measures 362 × 737 µm, 266,511 µm², and carries 15.4 pF of extracted wiring capacitance, most of it between the supplies. The two loops are interdigitated in common centroid with dummies at the array ends, the four PMOS mirror units and the reversal halves share their centroids, the IFB array's 12, 17 and 1 units are interleaved, every matched group sits in its own tap ring, and M1 and M4 sit in isolated p-wells over deep n-well. Its large devices are drawn with few, tall gates (three gates of 96.7 µm for each 290/8 mirror unit), since every drawn gate is one more device in each whole-detector simulation.
 
 .. image:: rms_sqdiv_layout.png
 
@@ -197,15 +197,59 @@ The picture is rendered from the GDS that ``make layout`` writes (``make doc/rms
 Verification
 ------------
 
-``bash .ci/run`` installs what it needs and runs ``make test``: the RMS error script's own tests, then ``signoff run`` on every configuration in signoff/. The detector's configuration runs every row above and the project's block rows on 8 cores, at the three corners and with 20 fixed-seed mismatch samples at tt for each mismatch row, and plants a replica array one unit short, in schematic and drawing alike, which the typical RMS error row must catch. The drawn core's configuration runs DRC, LVS, extraction and its law row, and plants an IFB unit drawn into the I_R array, which LVS must catch. The CI run of commit e4b297d took 136 minutes (8,174 s) on 8 cores, against the 30 minutes aimed at: its signoff spec group alone took 127 minutes, because each whole-detector transient takes 6.5 to 9 minutes of CPU and the range-change run more than 40. That run ended SIGNOFF FAIL on the range-change time-out alone, every other failing row being on the pending list, and stopped before the drawn core's configuration; the time-out was raised to 120 minutes and that bench was run again at tt and slow_cold, as the Performance section names. What was not run at all is listed on signoff/pending under unrun_checks.
+``bash .ci/run`` installs what it needs and runs ``make test``: the RMS error script's own tests, then ``signoff run`` on every configuration in signoff/. The detector's configuration runs every row above and the project's block rows on 8 cores, at the three corners and with 20 fixed-seed mismatch samples at tt for each mismatch row, and plants a replica array one unit short, in schematic and drawing alike, which the typical RMS error row must catch. The drawn core's configuration runs DRC, LVS, extraction and its law row, and plants an IFB unit drawn into the I_R array, which LVS must catch. The CI run of commit a808e93 took 48 minutes (2,891 s) on 8 cores, against the 30 minutes aimed at; the detector's spec group took 44 minutes of it (2,663 s), its planted fault 3 minutes and the drawn core's configuration under 2. Each whole-detector transient took 2.0 to 5.7 minutes of one core with the other seven busy, and a range-change run 12.5 to 12.7; the table gives the time of each bench, read from the file times of its run folders (first file written to last), which signoff runs eight at a time. The run before it, of commit e4b297d, took 136 minutes: ngspice had lowered its time-step tolerance for the whole circuit because of the logic's XSPICE bridges, and the core's large devices were drawn with more gates, 528 extracted transistors against 254 now. The detector's configuration ended SIGNOFF OPEN, every failing item being on the pending list, and the drawn core's SIGNOFF PASS. What was not run at all is listed on signoff/pending under unrun_checks.
+
+.. list-table:: Time of the detector's spec group in the CI run of commit a808e93, in minutes of one core
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Each
+     - In all
+   * - rms_error (seven accuracy rows at three corners, two 20-sample mismatch rows)
+     - 59
+     - 2.0 to 5.7
+     - 211
+   * - range_change
+     - 3
+     - 12.5 to 12.7
+     - 38
+   * - supply_ripple
+     - 3
+     - 7.6 to 8.2
+     - 24
+   * - power_up
+     - 3
+     - 4.8 to 8.1
+     - 18
+   * - power_down
+     - 3
+     - 4.5 to 5.0
+     - 14
+   * - rms_sqdiv_law (with its 20 mismatch samples)
+     - 38
+     - 0.2 to 0.5
+     - 11
+   * - supply_current
+     - 2
+     - 3.4
+     - 7
+   * - the other block and loop benches
+     - 167
+     - under 1.1
+     - 13
+   * - all
+     - 278
+     -
+     - 335
 
 Known limits of this release
 ----------------------------
 
-Every row of the specification that is not met yet is on the pending list (signoff/pending), with its best figure. The points that matter most to a user are these, with figures from the CI run of commit e4b297d (squarer/divider extracted, other blocks schematic):
+Every row of the specification that is not met yet is on the pending list (signoff/pending), with its best figure. The points that matter most to a user are these, with figures from the CI run of commit a808e93 (squarer/divider extracted, other blocks schematic):
 
 - A pulse train of crest factor 2.5 reads about 16% low at a tenth of full scale and about 3% low at full scale on the squarer's own bench (benches/rms_sqdiv_law.sp, tt; −17.5% at slow_cold), because the DC replica matches a sine, not pulses. Readings of signals other than sines carry this error.
-- Under mismatch the reading holds ±8% (3-sigma −4.50% to +3.98% at 10 mV), but three block rows still miss their own budgets: the DC at the V-to-I output (0.56 µA 3-sigma against 0.2 µA), the conveyor's push and pull difference (5.8% against 1.5% at a tenth of full scale) and the squarer's comparison (−1.70% against ±1.5%).
+- Under mismatch the reading holds ±8% (3-sigma −2.33% to +1.88% at 10 mV and −1.00% to +2.53% at 30 mV), but three block rows still miss their own budgets: the DC at the V-to-I output (0.56 µA 3-sigma against 0.2 µA), the conveyor's push and pull difference (5.8% against 1.5% at a tenth of full scale) and the squarer's comparison (−1.86% against ±1.5%). These are estimates from 20 fixed-seed samples. With 40 samples at 30 mV (outside CI, ``signoff sim`` on commit a808e93) the spread is −1.46% to +2.69%, and the same 40 samples on the core as first drawn, before its large devices were redrawn with fewer gates, read −2.39% to +3.83%; the CI run of commit e4b297d, on that first drawing, read −4.50% to +3.98% at 10 mV and −2.54% to +4.19% at 30 mV. The cause of the difference is not known (Design notes, Mismatch rows read a smaller spread after the redrawing), so design against the first drawing's wider figures.
 - The squarer/divider draws 158 to 162 µA at full scale against the project's 125 µA, which leaves the whole detector at 423 µA against the 500 µA limit.
 - The output carries ripple at the 16.384 kHz chop and its harmonics; its size was not simulated as a figure, so average the output over whole chop periods.
 - The real-number model, the logic bench, the reset test and the logic's OpenROAD flow are not built, and only the squarer/divider is drawn.

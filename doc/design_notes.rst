@@ -1053,6 +1053,9 @@ Runs too slow for CI's two hours
    The landing CI of commit 1831f7a did not finish within its 7,200 s. One 0.4 ms piece of the RMS error run (tt, 100 mV, 50 kHz, range A, the bench's own steps) was timed with ngspice's ``rusage`` on copies of the run folder, two runs at a time, and showed two causes. First, ngspice lowers the time-step tolerance trtol from 7 to 1 for the whole circuit once an XSPICE device is in it (the log says "Reducing trtol to 1 for xspice 'A' devices"), and the logic's bridges are such devices: with ``set xtrtol=7`` the piece took 3,158 time points against 5,939, and 31.9 s against 54.9 s. The block benches, which carry no XSPICE device, always ran at trtol 7. Second, the extracted core had 528 transistors, one for each drawn gate, against 151 in its schematic: with each group of parallel gates merged into one instance, the same piece took 32.8 s against 76.8 s, and with groups of at most three, 30.5 s against 52.1 s. The kit's device models are subcircuits with their own binned models, so each instance costs more than its share of the device count suggests.
    Fix: every whole-detector bench (rms_error, power_up, power_down, supply_current, supply_ripple, range_change) sets ``xtrtol=7``, and the core was redrawn with fewer, taller gates (Fewer gates in the drawn core, under Drawn core), 254 extracted transistors. Four RMS error points at tt on the first drawing, trtol 1 against 7 (``signoff sim`` on copies of benches/rms_error.sp, commit 1831f7a): 100 mV, 50 kHz, A +1.128% against +1.123%; 10 mV, 10 kHz, A −0.126% against −0.095%; 100 mV, 100 kHz, A +1.050% against +1.008%; 300 mV, 50 kHz, B +1.179% against +1.176%, so the tolerance moves a reading by 0.042 point at most. With both changes the 100 mV, 50 kHz run at tt (``signoff sim signoff/arlen_rms.toml rms_error --corner tt --samples 0 --at vrms=0.1 --at fin=50e3 --at rng=0``) read +1.140% and took 219 s of wall time beside two other runs, against 706 s for the same command on commit 1831f7a with the machine nearly idle. The range-change run at tt (``signoff sim signoff/arlen_rms.toml range_change --corner tt --samples 0``) read 0.135% and took 9.5 minutes against 32.6, and its time-out went back from 120 to 40 minutes.
 
+Mismatch rows read a smaller spread after the redrawing
+   In the CI run of commit a808e93 the detector's mismatch rows read −1.00% to +2.53% (30 mV, σ 0.59%) and −2.33% to +1.88% (10 mV, σ 0.70%), against −2.54% to +4.19% and −4.50% to +3.98% in the CI run of commit e4b297d. The fixed seeds fall on other draws once the core has another number of instances (sample by sample the two runs do not correlate), and the redrawn core keeps every device's area, so the first guess was two 20-sample estimates of one spread. Two more runs at 30 mV, 50 kHz, range A, tt, with 40 samples each and SPICE's default trtol (``signoff sim signoff/arlen_rms.toml rms_error --corner tt --samples 40 --at vrms=0.03 --at fin=50e3 --at rng=0``, on commit a808e93 and on a copy of its configuration that lists the first drawing's GDS), do not bear that out: the redrawn core gives σ 0.69% (3-sigma −1.46% to +2.69%) and the first drawing σ 1.04% (−2.39% to +3.83%), a ratio of variances of 2.25, which two 40-sample sets of one spread give by chance about once in eighty (either way round). The first drawing's first 20 samples at trtol 7 read −2.54% to +4.19%, exactly as at trtol 1, so the tolerance is not the cause. A test deck of five nfet_01v8_lvt instances, three of one size and two of another, drew an independent threshold for each at the σ that A_VT/√(W·L) gives, so the kit's statistics hold gate by gate. The cause was not found: the squarer's own mismatch row, which sees its devices alone, did not shrink (−1.86% to +0.67% against −1.70% to +0.58%), so the difference arises only with the whole detector, where the chop edges and the drawn parasitics meet the other blocks. The datasheet quotes both drawings and the first drawing's wider spread is the one to design against until the cause is known.
+
 Drawn core
 ----------
 
@@ -1086,12 +1089,12 @@ Every row has a tap strip under it and one over its gates. Rows taller than 20 �
 Wiring capacitance
 ~~~~~~~~~~~~~~~~~~
 
-signoff's extraction (capacitance only) finds 16.9 pF of wiring (rms_sqdiv.wiring_fF), of which 9.7 pF lies between VDD and VSS, mostly the n-well and deep n-well. Node A carries about 410 fF against its 50 fF estimate, half of it the junction of the M1 p-wells to the deep n-well, which does not move the law because the M2 and M3 gates already hold far more. The steered cascode gates carry 58 to 72 fF (mirror cascodes), 64 fF (I_R cascodes) and 105 to 118 fF (reversal cascodes).
+On the first drawing signoff's extraction (capacitance only) found 16.9 pF of wiring (rms_sqdiv.wiring_fF; 15.4 pF on the redrawn core), of which 9.7 pF lies between VDD and VSS, mostly the n-well and deep n-well. Node A carries about 410 fF against its 50 fF estimate, half of it the junction of the M1 p-wells to the deep n-well, which does not move the law because the M2 and M3 gates already hold far more. The steered cascode gates carry 58 to 72 fF (mirror cascodes), 64 fF (I_R cascodes) and 105 to 118 fF (reversal cascodes).
 
 Results
 ~~~~~~~
 
-The checks are from ``signoff run signoff/rms_sqdiv.toml`` on commit 3dc4c31, which ended SIGNOFF PASS; the schematic column is ``signoff sim signoff/rms_sqdiv.toml rms_sqdiv_law --schematic --samples 0`` on the same commit, on circuit/rms_sqdiv.spice without wire-load estimates. Both run benches/rms_sqdiv_law.sp, averaged over whole chop periods.
+These are the first drawing's results; the redrawn core's are under Fewer gates in the drawn core, below. The checks are from ``signoff run signoff/rms_sqdiv.toml`` on commit 3dc4c31, which ended SIGNOFF PASS; the schematic column is ``signoff sim signoff/rms_sqdiv.toml rms_sqdiv_law --schematic --samples 0`` on the same commit, on circuit/rms_sqdiv.spice without wire-load estimates. Both run benches/rms_sqdiv_law.sp, averaged over whole chop periods.
 
 .. list-table::
    :header-rows: 1
@@ -1164,7 +1167,7 @@ Latch-up reach lost over a tall gate channel
    With 13 gate tracks over the cascode row, the top of its 19.3 µm fingers was again more than 15 µm from a tap (LU.3, 185 markers). The tap strip over every row's gates mended it without adding area.
 
 Fewer gates in the drawn core
-   The first drawing had 528 transistors in its extracted netlist, one for each gate, against 151 devices in the schematic: each 290/8 mirror unit had 15 gates, and the cascodes 8 or 12. ngspice evaluates each extracted gate as a kit device of its own, and the whole-detector runs spent most of their time there (Runs too slow for CI's two hours, under Whole detector). The mirror units now have three gates of 96.7 µm in two rows of eight, the mirror and reversal cascodes four gates, the reversal units two, the loop cascodes one and the Ib source's cascode four, and the dummies match the new gate widths: the extracted netlist has 254 transistors. Every ratio, area and centroid is the same, so the law did not move: ``signoff run signoff/rms_sqdiv.toml`` on the redrawn core (commit COMMIT_A) ended SIGNOFF PASS, no DRC error, LVS match, the slip caught, and the law −0.60% and +1.04% (tt), −1.14% and +0.73% (slow_cold), −0.59% and +1.10% (fast_hot) at a tenth and full scale, within 0.01 point of the first drawing. The taller gates cost height: the core grew from 362 × 641 µm to 362 × 737 µm (266,511 µm²), and its wiring capacitance fell from 16.9 to 15.4 pF.
+   The first drawing had 528 transistors in its extracted netlist, one for each gate, against 151 devices in the schematic: each 290/8 mirror unit had 15 gates, and the cascodes 8 or 12. ngspice evaluates each extracted gate as a kit device of its own, and the whole-detector runs spent most of their time there (Runs too slow for CI's two hours, under Whole detector). The mirror units now have three gates of 96.7 µm in two rows of eight, the mirror and reversal cascodes four gates, the reversal units two, the loop cascodes one and the Ib source's cascode four, and the dummies match the new gate widths: the extracted netlist has 254 transistors. Every ratio, area and centroid is the same, so the law did not move: ``signoff run signoff/rms_sqdiv.toml`` on the redrawn core (commit a808e93) ended SIGNOFF PASS, no DRC error, LVS match, the slip caught, and the law −0.60% and +1.04% (tt), −1.14% and +0.73% (slow_cold), −0.59% and +1.10% (fast_hot) at a tenth and full scale, within 0.01 point of the first drawing. The taller gates cost height: the core grew from 362 × 641 µm to 362 × 737 µm (266,511 µm²), and its wiring capacitance fell from 16.9 to 15.4 pF.
 
 Crossings
 ---------

@@ -70,7 +70,7 @@ The plan was reviewed before design work by readers who had only the requirement
    * - R2-3
      - The replica carries a constant √2·Ib, which matches a sine but not pulses of crest factor 2.5, so such pulses read low at 10 mV. The model holds only a squarer scale and could not show it.
      - medium
-     - None yet. The squarer's own bench confirms the case and finds it larger: the pulse train read 19.8% low at a tenth of full scale and 5.6% low at full scale (tt, first cut), and on the chopped, drawn core it reads 16.2% and 2.8% low (tt, CI run of commit e4b297d). The model, when built, must take both loops' I_SA against Iin and Ib. The case is on the pending list.
+     - None yet. The squarer's own bench confirms the case and finds it larger: the pulse train read 19.8% low at a tenth of full scale and 5.6% low at full scale (tt, first cut), and on the chopped, drawn core it reads 16.2% and 2.8% low (tt, CI runs of commits e4b297d and a808e93). The model, when built, must take both loops' I_SA against Iin and Ib. The case is on the pending list.
      - The stretch row sqdiv_law_crest of the rms_sqdiv law bench. The model comparison on this pulse train is not built yet.
    * - R2-4
      - bias_en stopped only the mirrored branches, so the self-biased bandgap and the output transconductor, held by the charge on C_int, kept drawing current with EN low.
@@ -101,4 +101,4 @@ The plan was reviewed before design work by readers who had only the requirement
      - The CI time was priced on the plan. The first cut's CI took 41 minutes on 8 cores before the chop, the drawn core, the model and the flow.
      - medium
      - One chopped whole-detector run is timed before rows are added. The whole-detector transients settle no longer than the power-up waveform shows they need (within 0.03% of final 2.0 ms after enable at 10 mV, tt), so the RMS error window now runs from 2.4 to 2.8 ms.
-     - The CI run's own time, given in the datasheet's verification section: 136 minutes on 8 cores for commit e4b297d, far over the aim, with each whole-detector run at 6.5 to 9 minutes of CPU on the extracted core. The case stays open.
+     - The CI run's own time, given in the datasheet's verification section: 136 minutes on 8 cores for commit e4b297d, which outran the landing CI's two hours, then 48 minutes for commit a808e93, once ngspice kept SPICE's default trtol with the logic's XSPICE bridges in the circuit and the core's large devices were drawn with fewer gates (whole-detector runs of 2.0 to 5.7 minutes of one core). Still over the aim; the case stays open.

@@ -22,27 +22,27 @@ CLK, RST_N, EN, RANGE --> rms_ctrl (SystemVerilog, Icarus in ngspice) --> bias_e
 
 ## Results
 
-The figures below come from the CI run `bash .ci/run` on a clean clone of commit e4b297d, which ran `signoff run signoff/arlen_rms.toml`. Every block is simulated at transistor level with the logic in Icarus; the squarer/divider core rms_sqdiv is its extracted layout (capacitance only), and the other blocks are schematics. Worst means the worst point over tt, slow_cold and fast_hot where the row covers every corner. In that run two of the three range-change runs (tt and slow_cold) hit the bench's 40-minute time-out, so its spec group reported an error and the detector's configuration ended SIGNOFF FAIL; the time-out is now 120 minutes, and the range-change figures at tt and slow_cold come from `signoff sim signoff/arlen_rms.toml range_change --corner tt,slow_cold --samples 0` on commit 411881b, which raised it.
+The figures below come from the CI run `bash .ci/run` on a clean clone of commit a808e93, which ran `signoff run` on both configurations in 48 minutes (2,891 s) on 8 cores. Every block is simulated at transistor level with the logic in Icarus; the squarer/divider core rms_sqdiv is its extracted layout (capacitance only), and the other blocks are schematics. Worst means the worst point over tt, slow_cold and fast_hot where the row covers every corner.
 
 | Row of the specification | Limit | Worst | At | Status |
 |---|---|---|---|---|
-| RMS error, 100 mV rms, 50 kHz, range A | ±3% | +1.13% | tt | met |
-| RMS error, 10 mV rms, 10 kHz, range A | ±8% | −0.54% | fast_hot | met |
+| RMS error, 100 mV rms, 50 kHz, range A | ±3% | +1.14% | tt | met |
+| RMS error, 10 mV rms, 10 kHz, range A | ±8% | −0.49% | fast_hot | met |
 | RMS error, 100 mV rms, 100 kHz, range A | ±8% | +1.31% | fast_hot | met |
-| RMS error, 30 mV rms, 50 kHz, range B | ±8% | −1.03% | fast_hot | met |
-| RMS error, 300 mV rms, 50 kHz, range B | ±8% | +1.79% | fast_hot | met |
-| RMS error, 30 mV rms, 50 kHz, range A, mismatch (3-sigma, 20 samples) | ±8% | −2.54% to +4.19% | tt | met |
-| Output shift under a 20 mV, 1 MHz supply square wave, 10 mV rms | 2% of full scale | 0.061% | tt | met |
+| RMS error, 30 mV rms, 50 kHz, range B | ±8% | −0.85% | fast_hot | met |
+| RMS error, 300 mV rms, 50 kHz, range B | ±8% | +1.80% | fast_hot | met |
+| RMS error, 30 mV rms, 50 kHz, range A, mismatch (3-sigma, 20 samples) | ±8% | −1.00% to +2.53% | tt | met |
+| Output shift under a 20 mV, 1 MHz supply square wave, 10 mV rms | 2% of full scale | 0.047% | tt | met |
 | CMFB phase margin, both ranges | ≥ 55° | 93.2° | fast_hot | met |
-| Output error 4 ms after power-up, 10 mV rms | 2% of final | 0.34% | tt | met |
+| Output error 4 ms after power-up, 10 mV rms | 2% of final | 0.29% | fast_hot | met |
 | Supply current, range A, 100 mV rms | ≤ 500 µA | 423 µA | tt | met |
 | Supply current, range B, 300 mV rms | ≤ 500 µA | 423 µA | tt | met |
-| Squarer law of the drawn core, extracted (signoff/rms_sqdiv.toml, commit 411881b), a tenth and full scale | ±2.5% | −1.14% | slow_cold | met |
+| Squarer law of the drawn core, extracted (signoff/rms_sqdiv.toml), a tenth and full scale | ±2.5% | −1.14% | slow_cold | met |
 | Model against transistors, 100 mV rms | ≤ 3% | none | | model not built, pending |
 | Crest-factor-2.5 extra error and 10 kHz ripple (model, stretch) | ≤ 5%, ≤ 2% | none | | model not built |
 | Logic bench, reset test and OpenROAD flow of the control logic | no failure, no negative slack | none | | not built, pending |
 
-The drawn core has no DRC error, matches its schematic in LVS, and measures 231,860 µm², from `signoff run signoff/rms_sqdiv.toml` on commit 411881b, which ended SIGNOFF PASS; the CI run of commit e4b297d stopped at the first configuration that failed and did not reach it, so `make signoff` now runs every configuration before it fails. The project's own rows (block benches, loop margins, power-down, start-up peak, range change, the 100 kHz rows and block mismatch) are in the same run's table, build/signoff/arlen_rms/spec/table.md, and the datasheet sums them up. Every row that is missed, and every part not built yet, is on signoff/pending with its reason and best figure.
+The drawn core has no DRC error, matches its schematic in LVS, and measures 266,511 µm², from `signoff run signoff/rms_sqdiv.toml` in the same CI run, which ended SIGNOFF PASS; the detector's configuration ended SIGNOFF OPEN, every failing item being on the pending list, and its planted fault was caught. The mismatch spread is an estimate from 20 samples: the CI run of commit e4b297d, before the core was redrawn with fewer gates, read −2.54% to +4.19%, and 40-sample runs outside CI give −1.46% to +2.69% on the redrawn core and −2.39% to +3.83% on the first drawing. The cause of that difference is not known yet, so the wider figures are the ones to design against (datasheet, Known limits of this release). The project's own rows (block benches, loop margins, power-down, start-up peak, range change, the 100 kHz rows and block mismatch) are in the same run's table, build/signoff/arlen_rms/spec/table.md, and the datasheet sums them up. Every row that is missed, and every part not built yet, is on signoff/pending with its reason and best figure.
 
 ## Using it
 
