@@ -6,9 +6,6 @@ Vdd VDD 0 pwl(0 0 10u {vdd})
 .tran 0.1u 5m 0 {0.01/fin}
 .control
 set num_threads=1
-* ngspice lowers the time-step tolerance trtol from 7 to 1 for the whole circuit once the logic's XSPICE
-* bridges are in it; keep SPICE's default, which every block bench runs with
-set xtrtol=7
 save i(vhold)
 run
 

@@ -10,9 +10,6 @@ Vdd VDD 0 {vdd}
 .tran 0.1u {stop} 0 {0.01/fin}
 .control
 set num_threads=1
-* ngspice lowers the time-step tolerance trtol from 7 to 1 for the whole circuit once the logic's XSPICE
-* bridges are in it; keep SPICE's default, which every block bench runs with
-set xtrtol=7
 save sp sn vhold#branch
 run
 

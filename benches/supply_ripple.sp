@@ -10,9 +10,6 @@ Vripple_low rip2 0 pulse(0 -0.01 {tripple+500n} 2n 2n 498n 1u)
 .tran 0.1u 3.4m 0 {0.01/fin}
 .control
 set num_threads=1
-* ngspice lowers the time-step tolerance trtol from 7 to 1 for the whole circuit once the logic's XSPICE
-* bridges are in it; keep SPICE's default, which every block bench runs with
-set xtrtol=7
 save i(vhold)
 run
 
