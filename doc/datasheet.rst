@@ -197,7 +197,7 @@ The picture is rendered from the GDS that ``make layout`` writes (``make doc/rms
 Verification
 ------------
 
-``bash .ci/run`` installs what it needs and runs ``make test``: the RMS error script's own tests, then ``signoff run`` on every configuration in signoff/. The detector's configuration runs every row above and the project's block rows on 8 cores, at the three corners and with 20 fixed-seed mismatch samples at tt for each mismatch row, and plants a replica array one unit short, in schematic and drawing alike, which the typical RMS error row must catch. The drawn core's configuration runs DRC, LVS, extraction and its law row, and plants an IFB unit drawn into the I_R array, which LVS must catch. The CI run of commit a808e93 took 48 minutes (2,891 s) on 8 cores, against the 30 minutes aimed at; the detector's spec group took 44 minutes of it (2,663 s), its planted fault 3 minutes and the drawn core's configuration under 2. Each whole-detector transient took 2.0 to 5.7 minutes of one core with the other seven busy, and a range-change run 12.5 to 12.7; the table gives the time of each bench, read from the file times of its run folders (first file written to last), which signoff runs eight at a time. The run before it, of commit e4b297d, took 136 minutes: ngspice had lowered its time-step tolerance for the whole circuit because of the logic's XSPICE bridges, and the core's large devices were drawn with more gates, 528 extracted transistors against 254 now. The detector's configuration ended SIGNOFF OPEN, every failing item being on the pending list, and the drawn core's SIGNOFF PASS. What was not run at all is listed on signoff/pending under unrun_checks.
+``bash .ci/run`` installs what it needs and runs ``make test``: the RMS error script's own tests, then ``signoff run`` on every configuration in signoff/. The detector's configuration runs every row above and the project's block rows on 8 cores, at the three corners and with 20 fixed-seed mismatch samples at tt for each mismatch row, and plants a replica array one unit short, in schematic and drawing alike, which the typical RMS error row must catch. The drawn core's configuration runs DRC, LVS, extraction and its law row, and plants an IFB unit drawn into the I_R array, which LVS must catch. The CI run of commit a808e93 took 48 minutes (2,891 s) on 8 cores, against the 30 minutes aimed at; the detector's spec group took 44 minutes of it (2,663 s), its planted fault 3 minutes and the drawn core's configuration under 2. Each whole-detector transient took 2.0 to 5.7 minutes of one core with the other seven busy, and a range-change run 12.5 to 12.7; the table gives the time of each bench, read from the file times of its run folders (first file written to last), which signoff runs eight at a time. The run before it, of commit e4b297d, took 136 minutes: ngspice had lowered its time-step tolerance for the whole circuit because of the logic's XSPICE bridges, and the core's large devices were drawn with more gates, 528 extracted transistors against 254 now. The detector's configuration ended SIGNOFF OPEN, every failing item being on the pending list, and the drawn core's SIGNOFF PASS. The CI run of commit 43b8827, which moved the trtol setting into the benches' shared drive and listed the range-change row first, gave the same values file and took 50 minutes (3,000 s). What was not run at all is listed on signoff/pending under unrun_checks.
 
 .. list-table:: Time of the detector's spec group in the CI run of commit a808e93, in minutes of one core
    :header-rows: 1

@@ -1051,7 +1051,7 @@ Range-change runs past their time-out
 
 Runs too slow for CI's two hours
    The landing CI of commit 1831f7a did not finish within its 7,200 s. One 0.4 ms piece of the RMS error run (tt, 100 mV, 50 kHz, range A, the bench's own steps) was timed with ngspice's ``rusage`` on copies of the run folder, two runs at a time, and showed two causes. First, ngspice lowers the time-step tolerance trtol from 7 to 1 for the whole circuit once an XSPICE device is in it (the log says "Reducing trtol to 1 for xspice 'A' devices"), and the logic's bridges are such devices: with ``set xtrtol=7`` the piece took 3,158 time points against 5,939, and 31.9 s against 54.9 s. The block benches, which carry no XSPICE device, always ran at trtol 7. Second, the extracted core had 528 transistors, one for each drawn gate, against 151 in its schematic: with each group of parallel gates merged into one instance, the same piece took 32.8 s against 76.8 s, and with groups of at most three, 30.5 s against 52.1 s. The kit's device models are subcircuits with their own binned models, so each instance costs more than its share of the device count suggests.
-   Fix: the drive that every whole-detector bench includes (benches/include/arlen_drive.spice, for rms_error, power_up, power_down, supply_current, supply_ripple and range_change) sets ``xtrtol=7`` in a control block of its own (in each bench's control block at first, commit a808e93; the same figures either way), and the core was redrawn with fewer, taller gates (Fewer gates in the drawn core, under Drawn core), 254 extracted transistors. Four RMS error points at tt on the first drawing, trtol 1 against 7 (``signoff sim`` on copies of benches/rms_error.sp, commit 1831f7a): 100 mV, 50 kHz, A +1.128% against +1.123%; 10 mV, 10 kHz, A −0.126% against −0.095%; 100 mV, 100 kHz, A +1.050% against +1.008%; 300 mV, 50 kHz, B +1.179% against +1.176%, so the tolerance moves a reading by 0.042 point at most. With both changes the 100 mV, 50 kHz run at tt (``signoff sim signoff/arlen_rms.toml rms_error --corner tt --samples 0 --at vrms=0.1 --at fin=50e3 --at rng=0``) read +1.140% and took 219 s of wall time beside two other runs, against 706 s for the same command on commit 1831f7a with the machine nearly idle. The range-change run at tt (``signoff sim signoff/arlen_rms.toml range_change --corner tt --samples 0``) read 0.135% and took 9.5 minutes against 32.6, and its time-out went back from 120 to 40 minutes. In the CI run of commit a808e93 the three range-change runs started after every other whole-detector run and set the end of the spec group, so the range-change row now comes first among the project's rows.
+   Fix: the drive that every whole-detector bench includes (benches/include/arlen_drive.spice, for rms_error, power_up, power_down, supply_current, supply_ripple and range_change) sets ``xtrtol=7`` in a control block of its own (in each bench's control block at first, commit a808e93; the same figures either way), and the core was redrawn with fewer, taller gates (Fewer gates in the drawn core, under Drawn core), 254 extracted transistors. Four RMS error points at tt on the first drawing, trtol 1 against 7 (``signoff sim`` on copies of benches/rms_error.sp, commit 1831f7a): 100 mV, 50 kHz, A +1.128% against +1.123%; 10 mV, 10 kHz, A −0.126% against −0.095%; 100 mV, 100 kHz, A +1.050% against +1.008%; 300 mV, 50 kHz, B +1.179% against +1.176%, so the tolerance moves a reading by 0.042 point at most. With both changes the 100 mV, 50 kHz run at tt (``signoff sim signoff/arlen_rms.toml rms_error --corner tt --samples 0 --at vrms=0.1 --at fin=50e3 --at rng=0``) read +1.140% and took 219 s of wall time beside two other runs, against 706 s for the same command on commit 1831f7a with the machine nearly idle. The range-change run at tt (``signoff sim signoff/arlen_rms.toml range_change --corner tt --samples 0``) read 0.135% and took 9.5 minutes against 32.6, and its time-out went back from 120 to 40 minutes. In the CI run of commit a808e93 the three range-change runs started after every other whole-detector run and set the end of the spec group, so the range-change row now comes first among the project's rows. In the CI run of commit 43b8827 it started after 22 minutes rather than 32, but the 10 mV mismatch samples then ran last, and the whole run took 50 minutes against 48 with the same figures: the order saved nothing measurable.
 
 Mismatch rows read a smaller spread after the redrawing
    In the CI run of commit a808e93 the detector's mismatch rows read −1.00% to +2.53% (30 mV, σ 0.59%) and −2.33% to +1.88% (10 mV, σ 0.70%), against −2.54% to +4.19% and −4.50% to +3.98% in the CI run of commit e4b297d. The fixed seeds fall on other draws once the core has another number of instances (sample by sample the two runs do not correlate), and the redrawn core keeps every device's area, so the first guess was two 20-sample estimates of one spread. Two more runs at 30 mV, 50 kHz, range A, tt, with 40 samples each and SPICE's default trtol (``signoff sim signoff/arlen_rms.toml rms_error --corner tt --samples 40 --at vrms=0.03 --at fin=50e3 --at rng=0``, on commit a808e93 and on a copy of its configuration that lists the first drawing's GDS), do not bear that out: the redrawn core gives σ 0.69% (3-sigma −1.46% to +2.69%) and the first drawing σ 1.04% (−2.39% to +3.83%), a ratio of variances of 2.25, which two 40-sample sets of one spread give by chance about once in eighty (either way round). The first drawing's first 20 samples at trtol 7 read −2.54% to +4.19%, exactly as at trtol 1, so the tolerance is not the cause. A test deck of five nfet_01v8_lvt instances, three of one size and two of another, drew an independent threshold for each at the σ that A_VT/√(W·L) gives, so the kit's statistics hold gate by gate. The cause was not found: the squarer's own mismatch row, which sees its devices alone, did not shrink (−1.86% to +0.67% against −1.70% to +0.58%), so the difference arises only with the whole detector, where the chop edges and the drawn parasitics meet the other blocks. The datasheet quotes both drawings and the first drawing's wider spread is the one to design against until the cause is known.

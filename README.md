@@ -22,7 +22,7 @@ CLK, RST_N, EN, RANGE --> rms_ctrl (SystemVerilog, Icarus in ngspice) --> bias_e
 
 ## Results
 
-The figures below come from the CI run `bash .ci/run` on a clean clone of commit a808e93, which ran `signoff run` on both configurations in 48 minutes (2,891 s) on 8 cores. Every block is simulated at transistor level with the logic in Icarus; the squarer/divider core rms_sqdiv is its extracted layout (capacitance only), and the other blocks are schematics. Worst means the worst point over tt, slow_cold and fast_hot where the row covers every corner.
+The figures below come from the CI run `bash .ci/run` on a clean clone of commit a808e93, which ran `signoff run` on both configurations in 48 minutes (2,891 s) on 8 cores. The CI run on a clean clone of commit 43b8827, which only moved a bench setting into the shared drive and reordered the configuration's rows, gave the same figures to the last digit in 50 minutes (3,000 s). Every block is simulated at transistor level with the logic in Icarus; the squarer/divider core rms_sqdiv is its extracted layout (capacitance only), and the other blocks are schematics. Worst means the worst point over tt, slow_cold and fast_hot where the row covers every corner.
 
 | Row of the specification | Limit | Worst | At | Status |
 |---|---|---|---|---|
