@@ -5,7 +5,7 @@ arlen-rms power-down
 .param trst=1u ten=10u tdown=2.5m trange=1 trange_back=2
 Vdd VDD 0 {vdd}
 
-.tran 0.1u 3.4m 0 {0.01/fin}
+.tran 0.1u 3.4m 0 {0.02/fin}
 .control
 set num_threads=1
 save i(vdd) IBIAS

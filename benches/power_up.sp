@@ -4,7 +4,7 @@ arlen-rms power-up
 .include $ROOT/benches/include/arlen_drive.spice
 .param trst=12u ten=12u tdown=1 trange=1 trange_back=2
 Vdd VDD 0 pwl(0 0 10u {vdd})
-.tran 0.1u 5m 0 {0.01/fin}
+.tran 0.1u 5m 0 {0.02/fin}
 .control
 set num_threads=1
 save i(vhold)

@@ -4,7 +4,7 @@ arlen-rms range change
 .include $ROOT/benches/include/arlen_drive.spice
 .param trst=1u ten=10u tdown=1 trange=1.0m trange_back=5.8m
 Vdd VDD 0 {vdd}
-.tran 0.1u 10.6m 0 {0.01/fin}
+.tran 0.1u 10.6m 0 {0.02/fin}
 .control
 set num_threads=1
 save i(vhold)

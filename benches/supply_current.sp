@@ -4,7 +4,7 @@ arlen-rms supply current
 .include $ROOT/benches/include/arlen_drive.spice
 .param trst=1u ten=10u tdown=1 trange=1 trange_back=2
 Vdd VDD 0 {vdd}
-.tran 0.1u 2.6m 0 {0.01/fin}
+.tran 0.1u 2.6m 0 {0.02/fin}
 .control
 set num_threads=1
 save i(vdd) i(vhold)

@@ -8,7 +8,7 @@ arlen-rms supply ripple
 Vdd VDD rip1 {vdd}
 Vripple_high rip1 rip2 pulse(0 0.01 {tripple} 2n 2n 498n 1u)
 Vripple_low rip2 0 pulse(0 -0.01 {tripple+500n} 2n 2n 498n 1u)
-.tran 0.1u 3.4m 0 {0.01/fin}
+.tran 0.1u 3.4m 0 {0.02/fin}
 .control
 set num_threads=1
 save i(vhold)

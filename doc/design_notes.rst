@@ -1060,6 +1060,12 @@ Runs too slow for CI's two hours
 Mismatch rows read a smaller spread after the redrawing
    In the CI run of commit a808e93 the detector's mismatch rows read −1.00% to +2.53% (30 mV, σ 0.59%) and −2.33% to +1.88% (10 mV, σ 0.70%), against −2.54% to +4.19% and −4.50% to +3.98% in the CI run of commit e4b297d. The fixed seeds fall on other draws once the core has another number of instances (sample by sample the two runs do not correlate), and the redrawn core keeps every device's area, so the first guess was two 20-sample estimates of one spread. Two more runs at 30 mV, 50 kHz, range A, tt, with 40 samples each and SPICE's default trtol (``signoff sim signoff/arlen_rms.toml rms_error --corner tt --samples 40 --at vrms=0.03 --at fin=50e3 --at rng=0``, on commit a808e93 and on a copy of its configuration that lists the first drawing's GDS), do not bear that out: the redrawn core gives σ 0.69% (3-sigma −1.46% to +2.69%) and the first drawing σ 1.04% (−2.39% to +3.83%), a ratio of variances of 2.25, which two 40-sample sets of one spread give by chance about once in eighty (either way round). The first drawing's first 20 samples at trtol 7 read −2.54% to +4.19%, exactly as at trtol 1, so the tolerance is not the cause. A test deck of five nfet_01v8_lvt instances, three of one size and two of another, drew an independent threshold for each at the σ that A_VT/√(W·L) gives, so the kit's statistics hold gate by gate. The cause was not found: the squarer's own mismatch row, which sees its devices alone, did not shrink (−1.86% to +0.67% against −1.70% to +0.58%), so the difference arises only with the whole detector, where the chop edges and the drawn parasitics meet the other blocks. The datasheet quotes both drawings and the first drawing's wider spread is the one to design against until the cause is known.
 
+Boost legs off balance
+   The boost legs were one pfet_01v8 of W = 210 and one nfet_01v8 of W = 42, each behind a narrow source switch (8/0.5 and 4/0.5). Their push and pull ratios were 0.1364 and 0.1457 against the 0.14 of seven output units, so with boost on the conveyor's push and pull difference was −5.6% at 1 µA of ISQ and its offset −0.73 nA (the model's conveyor table at tt, commit c130c86). The loop settles where the difference balances the rectified ripple, so while boost held, the output sat about 0.9% low, and it had to walk back after the exit. Each boost leg is now seven output units as one kit device with m and mult of 7, and its source switch is wide enough (40/0.15 and 10/0.15) that its drop stays under 0.1 mV at the error current peaks. With boost on the difference is 0.19% at 0.3 µA and 0.13% at 3 µA, as with boost off, and the offset −45 pA (rms_avg_transfer with boost 0 and 1 at tt, run through model/extract_params.py). The instance count is the same, so every mismatch draw of the block is the same as before.
+
+Boost exit holds the ripple
+   A power-up run of the detector at tt, 100 mV rms, 50 kHz (rms_error's deck with VC saved, commit c130c86) showed VC riding a 44 mV peak-to-peak ripple at 100 kHz while boost held, eight times the ripple without boost, since boost raises the loop gain eightfold. At the exit, 1.07 ms after the start, VC was near the top of that ripple, and the output's mean jumped by about 2% and took the loop's own time constant to decay. The frozen part is seven eighths of the boosted ripple at the exit's phase of the input, so it grows as 1/fin and is five times larger at 10 kHz, and in a mismatch sample the chop's triangle adds to it, since the exit falls on a chop edge, where the triangle peaks. Averaged over whole beat periods, the output then decays and undershoots by 0.03% (slow_cold, 10 mV) to 0.11% (fast_hot, 10 mV) near 1.9 ms before it settles, with VC undershooting by the same amount, while the offset integrator of rms_vi, its input bypass nodes and the bandgap's compensation node were settled by 0.8 ms. Balancing the boost legs removed the low drift during boost, but not the frozen ripple. A boost that ends without holding a ripple (a gain that fades over many ripple periods, in step on the push and pull sides) is not built, so the settled windows stay where they were (CI time, below).
+
 Real-number model
 -----------------
 
@@ -1093,6 +1099,7 @@ The model bench (model/model_bench.py, the command bench model) takes the parame
 
 Block runs slow under signoff's ngspice settings
    The parameter runs took 92 s at tt from a plain ngspice, but over 8 minutes inside the model bench, three runs at a time. signoff runs ngspice with ``set ngbehavior=hsa``, and under it every point of a DC sweep starts with gmin stepping: the gain reference's sweep took 43 s against 2 s, and a piece of the squarer's table 28 s against 7 s, with the same values to 2 parts in 10⁶. The bench keeps signoff's settings. The squarer's table was cut from sixteen IFB to twelve and the gain reference's sweep to steps of 50 nA (a row at 20 µA and finer steps near zero came back later, below), and one model run takes about 6 minutes of one core at tt without the transistor run, and about 10 with it.
+   Fix, later: every point of a sweep was solved from scratch, about 935 Newton iterations a point on a piece of the squarer's table, since the direct try from the junction defaults never converged and each point then fell into gmin stepping. The options noopiter, itl2 and gminfactor cut the iterations by a tenth to a third. With one event-driven instance in the circuit, ngspice's DC sweep takes its XSPICE path instead, where each point starts from the one before and is solved from scratch only when that fails, and then costs about 3 iterations. Each table deck therefore carries an adc_bridge that drives nothing, with ``.option noopiter reltol=1e-5``: at the default reltol a point reached from its neighbour landed up to 2·10⁻³·IFB off at ±4.5 IFB, and at 10⁻⁵ the tables agree with the old ones to about 10⁻⁵·IFB. The squarer's table is walked in one sweep per chop phase, each IFB row out to +4.5 IFB and back, then out to −4.5 IFB, and only the outward points are kept, so its 13 rows and 37 columns are the same as before. The block tables at tt took 30 to 37 s against 730 s (rms_sqdiv_table 22 to 25 s against 525 s), and the model's figures moved by 0.0001 point or less at every corner: the sine at 100 mV, 50 kHz read +1.5938% and +1.5937% at tt, +0.8501% and +0.8500% at slow_cold, +2.0823% and +2.0823% at fast_hot, crest_extra_pct 7.8910 and 7.8910 and ripple_pct 1.7792 and 1.7791 at tt (long tables against short, each pair on the same header and netlist, model sources of commit c130c86). The old gain-reference table had three bad points at slow_cold, where a point solved from scratch put the bandgap's start-up kick on and read 1.15 to 1.40 µA at 0.39 to 0.48 µA of Iout, about 2.6 times too high; the new table is smooth there, away from the 100 mV point.
 
 Crest-factor-2.5 pulses read 7.9% below the sine
    The model bench read crest_extra_pct = 7.90% at tt (commit a540527) against the stretch row's 5%, for a bipolar pulse train at 50 kHz (+2.5 and −2.5 times the rms for 8% of each period each) at 100 mV on range A. The squarer's table alone, with IFB held where a sine of the same rms balances, puts the pulses 2.7% below the sine. Model runs on edited copies of the typical parameters (build/model_dev, commit dfb61c7) split the rest. With the conveyor's table made linear beyond ±4 µA of ISQ the pulses read 4.91% below the sine, and with the V-to-I pole also removed 2.99%. The conveyor's push side stops at about 21 µA of ISQ (0.42 µA into C_int) at tt, below the ISQ of the pulse peaks at full scale, and that costs 3.0 points; the pole at 2.65 MHz rounds the 1.6 µs pulses and costs 1.9. Sines at full scale stay below the conveyor's limit. Not mended here: the row is a stretch row, and the fix is a push side with more headroom at the error current peaks (the inverting mirror's standard-VT units and their cascode set the limit). It is on the pending list as model_crest.

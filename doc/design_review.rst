@@ -102,3 +102,13 @@ The plan was reviewed before design work by readers who had only the requirement
      - medium
      - One chopped whole-detector run is timed before rows are added. The whole-detector transients settle no longer than the power-up waveform shows they need (within 0.03% of final 2.0 ms after enable at 10 mV, tt), so the RMS error window now runs from 2.4 to 2.8 ms.
      - The CI run's own time, given in the datasheet's verification section: 136 minutes on 8 cores for commit e4b297d, which outran the landing CI's two hours, then 48 minutes for commit a808e93, once ngspice kept SPICE's default trtol with the logic's XSPICE bridges in the circuit and the core's large devices were drawn with fewer gates (whole-detector runs of 2.0 to 5.7 minutes of one core), and 56 and 63 minutes for commits afd6cf1 and 2c4f7f3, which added the model bench (five runs of 8 to 14 minutes), the logic bench and the flow. Still over the aim; the case stays open.
+   * - DR-21
+     - Moving the RMS error window from 2.4 ms to near 1.1 ms would catch the 1.7 kHz beat between the 100 kHz ripple and the chop's sixth harmonic (period 0.590 ms), which a 0.4 ms window does not average. A 2.0 to 2.4 ms window read −0.97% against −0.61% at 10 mV, so a short run fails its comparison with the long run by the beat alone.
+     - high
+     - A window moved earlier moves by whole beat periods (the beat is 1.696 kHz at 50 kHz, 3.392 kHz at 100 kHz and 3.616 kHz at 10 kHz), and every RMS error run prints drift_pct, its reading less that of the same window one beat period earlier. No window moved: the short windows missed the long run by more than 0.05 points at 10 kHz and at 30 mV, 50 kHz, because the boost's exit holds part of the boosted ripple and the loop then takes more than 1.3 ms to settle.
+     - The comparison of short windows with the long one at every corner in the design notes (CI time), and drift_pct in every RMS error run of CI.
+   * - DR-22
+     - The phase channel's four readings per run would take 8.6 ms of simulated time, past rms_error's time-out, and with its mismatch and fault runs would take a third of the two-core time.
+     - high
+     - The magnitude path closes within 70 minutes under ``taskset -c 0,1``, the phase channel may add 20 and the drawn V-to-I converter and averager 10, for 100 in all. Each new bench's time-out comes from its own two-core time.
+     - The two-core timing of the closing CI and the CPU table in the design notes. Not met by this work: the pending list gives the time under ci_time.

@@ -114,8 +114,13 @@ def reference(work, header, netlist):
 
 def squarer(work, header, netlist):
     run_deck("rms_sqdiv_table", work, header, netlist, marker="sqdiv_table_done")
-    data = load(os.path.join(work, "sqdiv_table.txt"), 5)[:, 1:5]
+    data = load(os.path.join(work, "sqdiv_table.txt"), 6)
+
+    # keep the outward legs of the walk
+    data = data[data[:, 5] > 0.5, 1:5]
     rows = sorted(set(numpy.round(data[:, 2], 15)))
+    if len(rows) < 2:
+        raise ExtractError(f"rms_sqdiv_table: {len(rows)} IFB rows on the walk's outward legs")
     ratios = numpy.round(numpy.arange(-SQDIV_SPAN, SQDIV_SPAN + SQDIV_STEP / 2, SQDIV_STEP), 6)
     table = {}
     short = 0

@@ -12,6 +12,7 @@ GM_SIEMENS = {0: 200e-6, 1: 2.0 / 30e3}
 DATA_FILE = "rms_error.txt"
 PARAMS_FILE = "params.txt"
 REQUIRED_PARAMS = ("fin", "rng", "settle", "stop")
+OPTIONAL_PARAMS = ("drift",)
 
 
 class RunError(Exception):
@@ -38,6 +39,11 @@ def read_params(path):
         raise RunError(f"{path}: rng must be 0 or 1, got {params['rng']:g}")
     if params["fin"] <= 0 or params["stop"] <= params["settle"]:
         raise RunError(f"{path}: needs fin > 0 and stop > settle")
+    unknown = [name for name in params if name not in REQUIRED_PARAMS + OPTIONAL_PARAMS]
+    if unknown:
+        raise RunError(f"{path}: unknown {', '.join(unknown)}")
+    if params.get("drift", 1.0) <= 0:
+        raise RunError(f"{path}: drift must be above zero, got {params['drift']:g}")
     return params
 
 
@@ -88,27 +94,56 @@ def integrate(time, values, start, end):
     return float(numpy.sum(numpy.diff(grid) * (samples[1:] + samples[:-1]) / 2))
 
 
-def measure(time, vd, iout, params):
-    period = 1.0 / params["fin"]
-    end = time[-1]
+def monotone_slopes(time, values):
+    """Slopes of a shape-preserving cubic through the samples (Fritsch and Butland)."""
+    widths = numpy.diff(time)
+    secants = numpy.diff(values) / widths
+    slopes = numpy.zeros_like(values)
+    left, right = secants[:-1], secants[1:]
+    weight_left = 2 * widths[1:] + widths[:-1]
+    weight_right = widths[1:] + 2 * widths[:-1]
+    same_sign = left * right > 0
+    safe_left = numpy.where(same_sign, left, 1.0)
+    safe_right = numpy.where(same_sign, right, 1.0)
+    slopes[1:-1] = numpy.where(same_sign, (weight_left + weight_right) / (weight_left / safe_left + weight_right / safe_right), 0.0)
+    slopes[0], slopes[-1] = secants[0], secants[-1]
+    return slopes
 
-    # refuse a run that stopped early
-    if end < params["stop"] * (1 - 1e-6):
-        raise RunError(f"waveform ends at {end * 1e3:.4f} ms, before the run's stop at {params['stop'] * 1e3:.4f} ms")
-    periods = math.floor((end - params["settle"]) / period + 1e-9)
-    if periods < 1:
-        raise RunError("less than one input period after settling")
-    start = end - periods * period
-    print(f"window: {periods} periods, {start * 1e3:.4f} to {end * 1e3:.4f} ms")
 
-    # square the piecewise-linear input exactly, segment by segment
-    window = periods * period
+def square_integral(time, values, start, end):
+    """Integral of the square of the sampled waveform from start to end.
+
+    The samples are joined by a shape-preserving cubic, so a sine needs far fewer points than with straight
+    lines, and a step stays a step.
+    """
+    slopes = monotone_slopes(time, values)
     inside = (time > start) & (time < end)
     grid = numpy.concatenate(([start], time[inside], [end]))
-    samples = numpy.interp(grid, time, vd)
-    left, right = samples[:-1], samples[1:]
-    square_integral = float(numpy.sum(numpy.diff(grid) * (left**2 + left * right + right**2) / 3))
-    vrms = math.sqrt(square_integral / window)
+
+    # four Gauss-Legendre points a piece integrate the squared cubic exactly
+    nodes, weights = numpy.polynomial.legendre.leggauss(4)
+    total = 0.0
+    for node, weight in zip((nodes + 1) / 2, weights / 2):
+        at = grid[:-1] + node * numpy.diff(grid)
+        piece = numpy.clip(numpy.searchsorted(time, at, side="right") - 1, 0, len(time) - 2)
+        width = time[piece + 1] - time[piece]
+        fraction = (at - time[piece]) / width
+        cubic = ((2 * fraction**3 - 3 * fraction**2 + 1) * values[piece]
+                 + (fraction**3 - 2 * fraction**2 + fraction) * width * slopes[piece]
+                 + (-2 * fraction**3 + 3 * fraction**2) * values[piece + 1]
+                 + (fraction**3 - fraction**2) * width * slopes[piece + 1])
+        total += weight * float(numpy.sum(numpy.diff(grid) * cubic**2))
+    return total
+
+
+def window_error(time, vd, iout, params, end, periods):
+    """RMS error over a whole number of input periods that end at end."""
+    window = periods / params["fin"]
+    start = end - window
+    if start < time[0]:
+        raise RunError(f"window from {start * 1e3:.4f} ms starts before the waveform at {time[0] * 1e3:.4f} ms")
+
+    vrms = math.sqrt(square_integral(time, vd, start, end) / window)
     iout_mean = integrate(time, iout, start, end) / window
     if vrms <= 0:
         raise RunError("input difference is zero over the window")
@@ -122,9 +157,43 @@ def measure(time, vd, iout, params):
     }
 
 
+def measure(time, vd, iout, params):
+    period = 1.0 / params["fin"]
+    end = time[-1]
+
+    # refuse a run that stopped early
+    if end < params["stop"] * (1 - 1e-6):
+        raise RunError(f"waveform ends at {end * 1e3:.4f} ms, before the run's stop at {params['stop'] * 1e3:.4f} ms")
+    periods = math.floor((end - params["settle"]) / period + 1e-9)
+    if periods < 1:
+        raise RunError("less than one input period after settling")
+    print(f"window: {periods} periods, {(end - periods * period) * 1e3:.4f} to {end * 1e3:.4f} ms")
+    figures = window_error(time, vd, iout, params, end, periods)
+
+    # read the same number of periods one drift interval earlier, to show a window opened too early
+    if "drift" in params:
+        early_end = end - params["drift"]
+        print(f"drift window: {periods} periods ending {params['drift'] * 1e3:.4f} ms earlier, at {early_end * 1e3:.4f} ms")
+        early = window_error(time, vd, iout, params, early_end, periods)
+        figures["drift_pct"] = figures["err_pct"] - early["err_pct"]
+    return figures
+
+
+def cut(time, vd, iout, params, stop):
+    """The run as if it had stopped earlier, with its window as long as before."""
+    if not params["stop"] - params["settle"] < stop <= time[-1]:
+        raise RunError(f"--stop {stop * 1e3:.4f} ms is not inside the run, which ends at {time[-1] * 1e3:.4f} ms")
+    keep = time < stop
+    ends = [numpy.interp(stop, time, values) for values in (vd, iout)]
+    shorter = dict(params, settle=stop - (params["stop"] - params["settle"]), stop=stop)
+    return (numpy.append(time[keep], stop), numpy.append(vd[keep], ends[0]), numpy.append(iout[keep], ends[1]),
+            shorter)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="RMS error of a transient run of arlen-rms")
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."), help="folder of the run (default: $SIGNOFF_DIR)")
+    parser.add_argument("--stop", type=float, help="end the windows at this time (s), before the run's end")
     args = parser.parse_args(argv)
 
     try:
@@ -132,6 +201,8 @@ def main(argv=None):
         params = read_params(os.path.join(args.dir, PARAMS_FILE))
         print(f"reading {os.path.join(args.dir, DATA_FILE)}")
         time, vd, iout = read_waveforms(os.path.join(args.dir, DATA_FILE))
+        if args.stop is not None:
+            time, vd, iout, params = cut(time, vd, iout, params, args.stop)
         print(f"{len(time)} samples, fin {params['fin']:g} Hz, range {'AB'[int(params['rng'])]}")
         figures = measure(time, vd, iout, params)
     except RunError as error:

@@ -118,13 +118,15 @@ def main():
     mos("Mni_off", "gni", "bias_enb", "VSS", "VSS", "nfet_01v8", 0.42, 2, "power-down, long for low leakage at 70 C")
     wire_load("Cw_gni", "gni", "40f")
 
-    section("Boost legs, seven units each, whose ratio need not be exact")
-    mos("Mbp_top", "tbp", "boostb", "VDD", "VDD", "pfet_01v8", 8, 0.5, "source switch, keeps the inverter gate line free of leakage")
-    mos("Mbp", "nbp", "gpi", "tbp", "VDD", "pfet_01v8", BOOST * WPI, LPI, "seven units in one device")
+    section("Boost legs, seven output units each, so that boost keeps the loop's balance")
+    mos("Mbp_top", "tbp", "boostb", "VDD", "VDD", "pfet_01v8", 40, 0.15,
+        "source switch, keeps the inverter gate line free of leakage, wide so its drop stays under 0.1 mV")
+    mos("Mbp", "nbp", "gpi", "tbp", "VDD", "pfet_01v8", WPI, LPI, "seven output units", units=BOOST)
     mos("Mbp_cas", "sbp", "vcp", "nbp", "VDD", "pfet_01v8_lvt", BOOST * 16, 4, "cascode")
     mos("Mbp_sw", "vc", "boostb", "sbp", "VDD", "pfet_01v8", 0.42, 0.5, "opens the leg at VC, standard VT for low leakage")
-    mos("Mbn_bot", "tbn", "boost", "VSS", "VSS", "nfet_01v8", 4, 0.5, "source switch, keeps the inverter gate line free of leakage")
-    mos("Mbn", "nbn", "gni", "tbn", "VSS", "nfet_01v8", BOOST * WNI, LNI, "seven units in one device")
+    mos("Mbn_bot", "tbn", "boost", "VSS", "VSS", "nfet_01v8", 10, 0.15,
+        "source switch, keeps the inverter gate line free of leakage, wide so its drop stays under 0.1 mV")
+    mos("Mbn", "nbn", "gni", "tbn", "VSS", "nfet_01v8", WNI, LNI, "seven output units", units=BOOST)
     mos("Mbn_cas", "sbn", "vcn", "nbn", "VSS", "nfet_01v8_lvt", BOOST * 8, 4, "cascode")
     mos("Mbn_sw", "vc", "boost", "sbn", "VSS", "nfet_01v8", 0.42, 0.5, "opens the leg at VC, standard VT for low leakage")
 

@@ -48,12 +48,14 @@ def add(kind, name, pins, params, why, row):
                                   "why": why, "row": row})
 
 
-def mos(name, d, g, s, b, model, w, l, why):
+def mos(name, d, g, s, b, model, w, l, why, units=1):
     """A kit MOS with its junction areas, and nrd and nrs at the kit's own default."""
     area = round(w * 0.29, 4)
     perim = round(2 * (w + 0.29), 4)
+
+    # parallel units of one group: the kit scales mismatch by mult, and the symbol writes m and mult alike
     params = [("W", w), ("L", l), ("nf", 1), ("ad", area), ("as", area), ("pd", perim), ("ps", perim),
-              ("nrd", "'0.14/W'"), ("nrs", "'0.14/W'"), ("sa", 0), ("sb", 0), ("sd", 0), ("mult", 1),
+              ("nrd", "'0.14/W'"), ("nrs", "'0.14/W'"), ("sa", 0), ("sb", 0), ("sd", 0), ("mult", units),
               ("model", model), ("spiceprefix", "X")]
     add(model[0] + "fet", name, {"D": d, "G": g, "S": s, "B": b}, params, why, "pfet" if model[0] == "p" else "nfet")
 

@@ -31,6 +31,10 @@ Rsense IOUT hold 1k
 Vhold hold 0 0.9
 Cready READY 0 5f
 
+* KLU factors this circuit about a sixth faster than Sparse, with the same figures; no bench that includes
+* this drive runs .noise, which KLU breaks
+.options klu
+
 * ngspice lowers the time-step tolerance trtol from 7 to 1 for the whole circuit once the logic's XSPICE
 * bridges are in it; keep SPICE's default, which every block bench runs with. This block runs before the
 * bench's own control block, which comes after this include.

@@ -22,6 +22,12 @@ Vvc x1.vc 0 0.9
 
 X1 VDD 0 isq ifb iout ib_avg bst bstb en enb rms_avg
 
+* start each point from the one before (see rms_sqdiv_table.sp)
+Vwarm warm 0 1
+Awarm [warm] [warm_event] warm_start
+.model warm_start adc_bridge(in_low=0.3 in_high=0.7)
+.option noopiter reltol=1e-5
+
 .control
 set num_threads=1
 set wr_singlescale

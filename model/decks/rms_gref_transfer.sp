@@ -21,6 +21,12 @@ X1 VDD 0 iavg ib_gref IOUT en enb rms_gref
 * otherwise settle with the start-up kick half on
 .nodeset v(x1.gbg)=0.5
 
+* start each point from the one before (see rms_sqdiv_table.sp)
+Vwarm warm 0 1
+Awarm [warm] [warm_event] warm_start
+.model warm_start adc_bridge(in_low=0.3 in_high=0.7)
+.option noopiter reltol=1e-5
+
 .control
 set num_threads=1
 set wr_singlescale

@@ -14,7 +14,7 @@ IDEAL_A = 0.1 * 200e-6 / (4 * math.sqrt(2))
 IDEAL_B = 0.2 * (2 / 30e3) / (4 * math.sqrt(2))
 
 
-def write_case(name, rng, wave, output, stop=STOP, rows=None, params=None, edges=False):
+def write_case(name, rng, wave, output, stop=STOP, rows=None, params=None, edges=False, steps=STEPS):
     folder = os.path.join(HERE, name)
     os.makedirs(folder, exist_ok=True)
     with open(os.path.join(folder, "params.txt"), "w") as handle:
@@ -23,7 +23,7 @@ def write_case(name, rng, wave, output, stop=STOP, rows=None, params=None, edges
     with open(os.path.join(folder, "rms_error.txt"), "w") as handle:
         handle.write(NOTE)
         handle.write("time vd iout\n")
-        times = {stop * step / STEPS for step in range(STEPS + 1)}
+        times = {stop * step / steps for step in range(steps + 1)}
 
         # sample each half period of a square on its own, so that every edge stays sharp
         if edges:
@@ -51,8 +51,16 @@ def ripple(ideal):
 # write every case, generated here and committed with this script
 write_case("sine", 0, sine, ripple(IDEAL_A))
 write_case("sine_sign", 0, sine, lambda time: -ripple(IDEAL_A)(time))
+
+# twenty points a period, where straight lines between the points read the rms 0.8% low
+write_case("sine_coarse", 0, sine, ripple(IDEAL_A), steps=300)
 write_case("square", 1, square, ripple(IDEAL_B), edges=True)
 write_case("square_half", 1, square, lambda time: ripple(IDEAL_B)(time) / 2, edges=True)
 write_case("truncated", 0, sine, ripple(IDEAL_A), stop=0.15e-3)
 write_case("garbled", 0, sine, ripple(IDEAL_A), rows=["3.1e-4 0.01 nan?"])
 write_case("no_params", 0, sine, ripple(IDEAL_A), params="fin 50000 rng 0\n")
+
+# an output rising by 1% every 0.1 ms reads 0.5 points higher than 0.05 ms before
+write_case("drift", 0, sine, lambda time: IDEAL_A * (1 + 100 * (time - STOP)),
+           params=f"fin {FIN:g} rng 0 settle {SETTLE:g} stop {STOP:g} drift 5e-05\n")
+write_case("drift_early", 0, sine, ripple(IDEAL_A), params=f"fin {FIN:g} rng 0 settle {SETTLE:g} stop {STOP:g} drift 0.00025\n")

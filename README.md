@@ -70,6 +70,7 @@ Runs that CI does not make, for design work:
     make model-sweeps  # the model's long records (level, frequency, crest factor, ripple spectrum) into doc/model/
     make flow          # the control logic through the stock OpenROAD flow on sky130_fd_sc_hd, with its slack
     make doc/rms_sqdiv_layout.png   # render the layout picture again
+    python3 tools/cpu_table.py build/signoff/arlen_rms   # minutes of one core for each bench of a finished run
 
 The real-number model, model/arlen_rms.sv, is a SystemVerilog module with the pins of the IP (analog pins as reals) for system simulation in Icarus or any simulator that takes real ports. Give it a parameter file with `+model_params=model/params/tt.txt`; the datasheet says what it holds and what it leaves out.
 
@@ -85,7 +86,7 @@ Their results, with the commands and the commits they ran on, are in doc/design_
 | flow/ | The one-script OpenROAD flow of rms_ctrl on sky130_fd_sc_hd, with its configuration, constraints and timing script |
 | model/ | The real-number model, the testbench of its runs, the block decks and script that take its parameters, the model bench, and the typical parameter file |
 | layout/ | rms_sqdiv.py, which draws the squarer/divider core on klayout.db (`make layout` writes build/layout/rms_sqdiv.gds), and plot_layout.py, which renders its picture |
-| tools/ | rms_error.py, which computes the RMS error of a transient run; dcmatch.py, the per-device mismatch run of `make dcmatch`; run_logic.sh, which runs the logic's testbenches in Icarus; model_sweeps.py, the model's long records; plot_datasheet.py and plot_model.py, the datasheet's plots |
+| tools/ | rms_error.py, which computes the RMS error of a transient run (`--stop` reads an earlier window of the same run); cpu_table.py, the CPU time of a finished signoff run, bench by bench; dcmatch.py, the per-device mismatch run of `make dcmatch`; run_logic.sh, which runs the logic's testbenches in Icarus; model_sweeps.py, the model's long records; plot_datasheet.py and plot_model.py, the datasheet's plots |
 | tests/ | Tests of the script, their cases, and the planted faults |
 | signoff/ | The detector's configuration (arlen_rms.toml), the drawn core's (rms_sqdiv.toml), the copies of the locked limits, and the pending list |
 | doc/ | Datasheet, design notes, the design review table, the datasheet's plots, and the model's records in doc/model/ |
