@@ -33,13 +33,13 @@ where Gm is 200 µS on range A and 66.7 µS on range B. Full scale is 100 mV rms
      - 2.8
      - 1.41, and 2.8 up to half scale
    * - RMS error at tt, 50 kHz, transistors
-     - +1.14% at 100 mV, −0.07% at 10 mV (10 kHz)
-     - +1.20% at 300 mV, −0.43% at 30 mV
+     - +1.13% at 100 mV, −0.09% at 10 mV (10 kHz)
+     - +1.18% at 300 mV, −0.44% at 30 mV
    * - RMS error from 1% to 120% of full scale, 50 kHz, tt, model
      - −2.77% to +2.02%
      - −2.80% to +1.98%
 
-The transistor figures are from the CI run of commit afd6cf1, and the model figures from ``make model-sweeps`` with the typical parameters of model/params/tt.txt. The model reads about 0.5 point above the transistors at 100 mV, 50 kHz, range A, at every corner.
+The transistor figures are from the CI run of commit e65f59c, and the model figures from ``make model-sweeps`` with the typical parameters that model/params/tt.txt held at commit c130c86 (the sweeps were not run again on the parameters of commit e65f59c, whose model reads the main point within 0.0001 point of the old tables). The model reads about 0.5 point above the transistors at 100 mV, 50 kHz, range A, at every corner.
 
 Pins
 ----
@@ -105,12 +105,14 @@ After EN rises, the control logic sets bias_en on the third rising clock edge (t
 
 While bias_en is high, the logic toggles a chop signal on every rising clock edge, 16.384 kHz. The squarer/divider has two identical loops, and the chop exchanges their roles, one squaring the input and the other the DC replica, by steering cascode gates only, so the mismatch of the two loops averages out over each chop period. The output then carries a small ripple at the chop frequency and its harmonics; average it over whole chop periods as well as whole input periods.
 
-The loop that sets the output is first order. Its time constant is 0.26 ms at full scale and 0.32 ms at a tenth of full scale at tt (0.21 to 0.37 ms over the corners), from benches/rms_avg_gm.sp in the CI run of commit afd6cf1 on the schematic. The output ripple at twice the input frequency is 1.78% of the reading at 10 kHz and 0.18% at 100 kHz, half its peak-to-peak over the mean, on the model at tt at 100 mV on range A (model bench in the same run, and ``make model-sweeps``), so average the output over whole input periods.
+Boost raises the gain of both conveyor halves alike, so the loop settles to the same reading while boost holds as after it. It also raises the output's ripple eightfold, and at the exit the loop keeps the part of that ripple that stood at that instant, up to about 2% of the reading at 50 kHz and five times more at 10 kHz, which then decays with the loop's time constant (a design run at tt on the schematic of the other blocks, Design notes, Boost exit holds the ripple). Read the output once READY is high: 4 ms after EN it is within 0.3% of its final value at 10 mV (power-up row), while 2.4 ms after EN it may still move by 0.2 to 0.3% at low levels.
+
+The loop that sets the output is first order. Its time constant is 0.26 ms at full scale and 0.32 ms at a tenth of full scale at tt (0.21 to 0.37 ms over the corners), from benches/rms_avg_gm.sp in the CI run of commit e65f59c on the schematic. The output ripple at twice the input frequency is 1.78% of the reading at 10 kHz and 0.18% at 100 kHz, half its peak-to-peak over the mean, on the model at tt at 100 mV on range A (model bench in the same run, and ``make model-sweeps``), so average the output over whole input periods.
 
 Performance
 -----------
 
-The figures come from the CI run of commit afd6cf1 (``bash .ci/run`` on a clean clone, which runs ``signoff run`` on every configuration in signoff/), over tt (27 °C, 1.8 V), slow_cold (ss, 0 °C, 1.62 V, high passives) and fast_hot (ff, 70 °C, 1.98 V, low passives). Every block is at transistor level; the squarer/divider is its extracted layout (capacitance only) and the other blocks are the netlists of their schematics. The model rows come from the real-number model with parameters taken from block runs at the same corner in the same run.
+The figures come from the CI run of commit e65f59c (``bash .ci/run`` on a clean clone, which runs ``signoff run`` on every configuration in signoff/), over tt (27 °C, 1.8 V), slow_cold (ss, 0 °C, 1.62 V, high passives) and fast_hot (ff, 70 °C, 1.98 V, low passives). Every block is at transistor level; the squarer/divider is its extracted layout (capacitance only) and the other blocks are the netlists of their schematics. The model rows come from the real-number model with parameters taken from block runs at the same corner in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -122,68 +124,68 @@ The figures come from the CI run of commit afd6cf1 (``bash .ci/run`` on a clean 
      - Limit
    * - RMS error
      - 100 mV rms, 50 kHz, range A
-     - +1.14%
+     - +1.13%
      - (tt only)
      - ±3%
    * - RMS error
      - 10 mV rms, 10 kHz, range A
-     - −0.07%
-     - −0.49%
+     - −0.09%
+     - −0.51%
      - ±8%
    * - RMS error
      - 100 mV rms, 100 kHz, range A
-     - +1.02%
-     - +1.31%
+     - +0.99%
+     - +1.29%
      - ±8%
    * - RMS error
      - 10 mV rms, 100 kHz, range A
-     - −0.73%
-     - −1.24%
+     - −0.83%
+     - −1.31%
      - ±8%
    * - RMS error
      - 30 mV rms, 50 kHz, range B
-     - −0.43%
-     - −0.85%
+     - −0.44%
+     - −0.84%
      - ±8%
    * - RMS error
      - 30 mV rms, 100 kHz, range B
-     - −0.74%
-     - −1.17%
+     - −0.83%
+     - −1.24%
      - ±8%
    * - RMS error
      - 300 mV rms, 50 kHz, range B
-     - +1.20%
-     - +1.80%
+     - +1.18%
+     - +1.78%
      - ±8%
    * - RMS error, mismatch (3-sigma about the mean, 20 samples)
      - 30 mV rms, 50 kHz, range A
-     - −1.41% to +3.21%
+     - −1.43% to +3.20%
      - (tt only)
      - ±8%
    * - RMS error, mismatch (3-sigma about the mean, 20 samples)
      - 10 mV rms, 50 kHz, range A
-     - −2.87% to +2.89%
+     - −2.85% to +2.87%
      - (tt only)
      - ±8%
    * - Output shift
      - 20 mV p-p, 1 MHz supply square wave, 10 mV rms
-     - 0.047% of full scale
-     - 0.047% of full scale
+     - 0.044% of full scale
+     - 0.044% of full scale (slow_cold)
      - 2%
    * - Output error 4 ms after power-up
      - 10 mV rms, 50 kHz, range A
-     - 0.25% of final
+     - 0.26% of final
      - 0.29% of final (fast_hot)
      - 2%
    * - Largest output during power-up
      - 10 mV rms, 50 kHz, range A
-     - 0.41 of full scale
-     - 0.86 of full scale (fast_hot)
+     - 0.39 of full scale
+     - 0.75 of full scale (fast_hot)
      - 1.5
    * - Output error 4 ms after a change of RANGE, each way
      - 100 mV rms, 50 kHz, range A to B and back
      - 0.13% of final
-     - 0.18% of final (fast_hot)
+     - 0.17% of final (fast_hot)
      - 2%
    * - Supply current
      - full scale, either range
@@ -198,7 +200,7 @@ The figures come from the CI run of commit afd6cf1 (``bash .ci/run`` on a clean 
    * - CMFB phase margin
      - both ranges
      - 94.6°
-     - 93.2°
+     - 93.3°
      - ≥ 55°
    * - Servo loop phase margin
      - both ranges
@@ -227,12 +229,12 @@ The figures come from the CI run of commit afd6cf1 (``bash .ci/run`` on a clean 
      - ≥ 60°
    * - Model against transistors
      - 100 mV rms, 50 kHz, range A
-     - 0.48%
-     - 0.59% (fast_hot)
+     - 0.46%
+     - 0.59% (slow_cold)
      - 3%
    * - Extra error of a crest-factor-2.5 pulse train (model, stretch)
      - 100 mV rms, 50 kHz, range A
-     - 7.89%
+     - 7.80%
      - (tt only)
      - 5%
    * - Ripple (model, stretch)
@@ -246,11 +248,11 @@ The tt column is read from the run's values file (build/signoff/arlen_rms/spec/v
 Curves
 ------
 
-Every accuracy point of the CI run of commit afd6cf1 on transistors, at the three corners:
+Every accuracy point of the CI run of commit e65f59c on transistors, at the three corners:
 
 .. image:: rms_error.png
 
-The output at start-up at 100 mV rms, 50 kHz, range A, tt, on transistors in the same run (EN rises at 10 µs):
+The output at start-up at 100 mV rms, 50 kHz, range A, tt, on transistors in the same run (EN rises at 10 µs, and boost ends near 1.07 ms, where the held ripple shows):
 
 .. image:: startup.png
 
@@ -310,7 +312,7 @@ Control logic implementation
 
 rms_ctrl is placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow (``make flow``, flow/run_flow.sh), and timed one corner at a time with the routed parasitics and a 5% derate (early 0.95, late 1.05). Half the clock period is left to the surrounding always-on logic at every input and output, and each output drives one sky130_fd_sc_hd__buf_2. The slow corner is ss at 100 °C and 1.60 V, the fast one ff at −40 °C and 1.95 V.
 
-.. list-table:: Control logic on sky130_fd_sc_hd, ``make flow`` in the CI run of commit afd6cf1
+.. list-table:: Control logic on sky130_fd_sc_hd, ``make flow`` in the CI run of commit afd6cf1 (the CI run of commit e65f59c gave the same slacks and violations)
    :header-rows: 1
 
    * - Result
@@ -348,67 +350,71 @@ Verification
 
 ``bash .ci/run`` installs what it needs and runs ``make test``: the RMS error script's own tests, then ``signoff run`` on every configuration in signoff/. The detector's configuration runs every row above and the project's block rows on 8 cores, at the three corners and with 20 fixed-seed mismatch samples at tt for each mismatch row. Its command benches run the model bench at each corner, the logic's testbench and reset test in Icarus, and the OpenROAD flow. It plants three faults, each a patch on a copy of the project: a replica array one unit short, in schematic and drawing alike, which the typical RMS error row must catch; C_int drawn at half its size, which the averager's time-constant row must catch (the model follows it, and a model run on the patched copy outside CI read 3.53% ripple at 10 kHz against 1.78%); and READY one cycle late, which the logic's testbench must catch. The drawn core's configuration runs DRC, LVS, extraction and its law row, and plants an IFB unit drawn into the I_R array, which LVS must catch.
 
-The CI run of commit afd6cf1 took 56 minutes (3,364 s) on 8 cores, against the 30 minutes aimed at; the detector's spec group took 52 minutes of it (3,123 s), its three planted faults 3 minutes, and the drawn core's configuration under 2. The detector's configuration ended SIGNOFF OPEN, every failing item being on the pending list, and the drawn core's SIGNOFF PASS. The table gives the time of each bench, read from the file times of its run folders (first file written to last), which signoff runs eight at a time. The model runs spend most of their time in the block tables, because every point of a DC sweep starts with gmin stepping under signoff's ngspice settings (Design notes, Real-number model). The CI run of commit 2c4f7f3, which gave the model's tables a row more at each end and changed no circuit, gave the same figures in 63 minutes (3,762 s), its spec group using 453 minutes of one core, every bench about a tenth slower than in the run of commit afd6cf1. The CI runs of commits a808e93 and 43b8827, before the model, the logic bench and the flow, took 48 and 50 minutes. The noise bench has no row and was not run in CI. What was not run at all is listed on signoff/pending under unrun_checks.
+The CI run of commit e65f59c took 45 minutes (2,685 s) on 8 cores, against the 30 minutes aimed at, and its simulations 328 minutes of one core. The detector's configuration ended SIGNOFF OPEN, every failing item being on the pending list, and the drawn core's SIGNOFF PASS. Under ``taskset -c 0,1``, as on a 2-core machine, the same CI had not finished after its 120 minutes, with 42 of its 59 RMS error runs done, and would take about 180 minutes in all (Design notes, CI time). The table gives the time of each bench, read from the file times of its run folders (tools/cpu_table.py), which signoff runs eight at a time. The whole-detector benches run on KLU with a largest step of one fiftieth of the input period, and the model bench takes its block tables in about half a minute at each corner (Design notes, CI time). Every RMS error run also prints drift_pct, its reading less that of the same window one beat period of the chop and the ripple earlier; in this run it reached 0.18 point at 30 mV and 0.28 point in one mismatch sample, so the readings at low levels still move by a few tenths of a point at 2.4 ms. The CI run of commit c130c86 took 63 minutes on 8 cores and about 480 minutes of one core. The noise bench has no row and was not run in CI. What was not run at all is listed on signoff/pending under unrun_checks.
 
-.. list-table:: Time of the detector's spec group in the CI run of commit afd6cf1, in minutes of one core
+.. list-table:: Minutes of one core in the CI run of commit e65f59c
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Each
+     - Slowest run
      - In all
    * - rms_error (seven accuracy rows at three corners, two 20-sample mismatch rows)
      - 59
-     - 2.0 to 6.1
-     - 219
-   * - model (the main point at three corners, the crest and ripple points at tt)
-     - 5
-     - 7.7 to 13.7
-     - 52
+     - 4.5
+     - 170
    * - range_change
      - 3
-     - 14.5 to 14.8
-     - 44
+     - 11.2
+     - 32
    * - supply_ripple
      - 3
-     - 8.3 to 9.1
-     - 26
-   * - power_up
-     - 3
-     - 5.7 to 10.8
-     - 22
-   * - power_down
-     - 3
-     - 4.6 to 4.9
-     - 14
+     - 7.2
+     - 21
    * - rms_sqdiv_law (with its 20 mismatch samples)
      - 38
-     - 0.2 to 0.7
-     - 12
+     - 0.7
+     - 17
+   * - the three planted faults
+     - 9
+     - 4.1
+     - 15
+   * - power_up
+     - 3
+     - 7.0
+     - 15
+   * - model (the main point at three corners, the crest and ripple points at tt)
+     - 5
+     - 4.0
+     - 14
+   * - power_down
+     - 3
+     - 3.3
+     - 9
    * - supply_current
      - 2
-     - 3.5 to 3.6
-     - 7
+     - 3.1
+     - 6
    * - logic_bench and logic_flow
      - 2
-     - 3.1 and 0.9
-     - 4
-   * - the other block and loop benches
-     - 168
-     - up to 1.2
-     - 13
+     - 4.2
+     - 5
+   * - the other block and loop benches, and the drawn core's configuration
+     - 181
+     - 1.6
+     - 24
    * - all
-     - 286
+     - 308
      -
-     - 414
+     - 328
 
 Known limits of this release
 ----------------------------
 
-Every row of the specification that is not met yet is on the pending list (signoff/pending), with its best figure. The points that matter most to a user are these, with figures from the CI run of commit afd6cf1 (squarer/divider extracted, other blocks schematic) unless a model run is named:
+Every row of the specification that is not met yet is on the pending list (signoff/pending), with its best figure. The points that matter most to a user are these, with figures from the CI run of commit e65f59c (squarer/divider extracted, other blocks schematic) unless a model run is named:
 
-- Pulse trains read low, since the DC replica matches a sine and not pulses. On the squarer's own bench a crest factor of 2.5 reads about 16% low at a tenth of full scale and about 3% low at full scale (benches/rms_sqdiv_law.sp, tt; −17.5% at slow_cold). The whole detector on the model reads a bipolar crest-factor-2.5 train 7.9% below a sine at full scale on range A, because the averager's conveyor also runs out of push current near 21 µA of error current at the pulse peaks, and 14.6% below at a tenth of full scale (``make model-sweeps``). Readings of signals other than sines carry these errors.
-- Under mismatch the reading holds ±8% (3-sigma −2.87% to +2.89% at 10 mV and −1.41% to +3.21% at 30 mV), but three block rows still miss their own budgets: the DC at the V-to-I output (0.59 µA 3-sigma against 0.2 µA), the conveyor's push and pull difference (5.8% against 1.5% at a tenth of full scale) and the squarer's comparison (−1.86% against ±1.5%). These are estimates from 20 fixed-seed samples, and they move with the instance order of the netlists. The CI run of commit a808e93, on the same circuits written as hand-made SPICE, read −2.33% to +1.88% and −1.00% to +2.53%; with 40 samples at 30 mV (``signoff sim`` on commit a808e93) the spread was −1.46% to +2.69%, and the same 40 samples on the core as first drawn, before its large devices were redrawn with fewer gates, read −2.39% to +3.83%; the CI run of commit e4b297d, on that first drawing, read −4.50% to +3.98% at 10 mV and −2.54% to +4.19% at 30 mV. Design against the widest of these figures.
+- Pulse trains read low, since the DC replica matches a sine and not pulses. On the squarer's own bench a crest factor of 2.5 reads about 16% low at a tenth of full scale and about 3% low at full scale (benches/rms_sqdiv_law.sp, tt; −17.5% at slow_cold). The whole detector on the model reads a bipolar crest-factor-2.5 train 7.8% below a sine at full scale on range A, because the averager's conveyor also runs out of push current near 21 µA of error current at the pulse peaks, and 14.6% below at a tenth of full scale (``make model-sweeps``). Readings of signals other than sines carry these errors.
+- Under mismatch the reading holds ±8% (3-sigma −2.85% to +2.87% at 10 mV and −1.43% to +3.20% at 30 mV), but three block rows still miss their own budgets: the DC at the V-to-I output (0.59 µA 3-sigma against 0.2 µA), the conveyor's push and pull difference (5.8% against 1.5% at a tenth of full scale) and the squarer's comparison (−1.86% against ±1.5%). These are estimates from 20 fixed-seed samples, and they move with the instance order of the netlists. The CI run of commit a808e93, on the same circuits written as hand-made SPICE, read −2.33% to +1.88% and −1.00% to +2.53%; with 40 samples at 30 mV (``signoff sim`` on commit a808e93) the spread was −1.46% to +2.69%, and the same 40 samples on the core as first drawn, before its large devices were redrawn with fewer gates, read −2.39% to +3.83%; the CI run of commit e4b297d, on that first drawing, read −4.50% to +3.98% at 10 mV and −2.54% to +4.19% at 30 mV. Design against the widest of these figures.
 - The squarer/divider draws 158 to 162 µA at full scale against the project's 125 µA, which leaves the whole detector at 423 µA against the 500 µA limit.
 - The output carries ripple at the 16.384 kHz chop and its harmonics; its size was not simulated as a figure on transistors, and the model has no mismatch to make it, so average the output over whole chop periods.
 - Noise was estimated from ``.noise`` on the V-to-I converter alone. It adds about 3.6% to the reading at 1% of full scale and 0.4% at 3% of full scale.

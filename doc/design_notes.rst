@@ -1223,6 +1223,223 @@ Latch-up reach lost over a tall gate channel
 Fewer gates in the drawn core
    The first drawing had 528 transistors in its extracted netlist, one for each gate, against 151 devices in the schematic: each 290/8 mirror unit had 15 gates, and the cascodes 8 or 12. ngspice evaluates each extracted gate as a kit device of its own, and the whole-detector runs spent most of their time there (Runs too slow for CI's two hours, under Whole detector). The mirror units now have three gates of 96.7 µm in two rows of eight, the mirror and reversal cascodes four gates, the reversal units two, the loop cascodes one and the Ib source's cascode four, and the dummies match the new gate widths: the extracted netlist has 254 transistors. Every ratio, area and centroid is the same, so the law did not move: ``signoff run signoff/rms_sqdiv.toml`` on the redrawn core (commit a808e93) ended SIGNOFF PASS, no DRC error, LVS match, the slip caught, and the law −0.60% and +1.04% (tt), −1.14% and +0.73% (slow_cold), −0.59% and +1.10% (fast_hot) at a tenth and full scale, within 0.01 point of the first drawing. The taller gates cost height: the core grew from 362 × 641 µm to 362 × 737 µm (266,511 µm²), and its wiring capacitance fell from 16.9 to 15.4 pF.
 
+CI time
+-------
+
+The CI run of commit c130c86 took 63 minutes on 8 cores and about 480 minutes of one core, and under ``taskset -c 0,1`` it had not finished after 237 minutes. The whole-detector benches now run on KLU with a largest step of 0.02/fin, the RMS error script squares the input as a cubic so that the longer step reads the same, and the model bench's block tables start each point from its neighbour. Each change was kept only where a comparison showed the same figure. Merging parallel units moved the mismatch rows and was undone, and the windows of the settled rows did not move, because the boost's exit leaves an error that takes more than 1.3 ms to settle (Boost exit holds the ripple, under Averager). The CI run of commit e65f59c took 45 minutes on 8 cores and 328 minutes of one core, and under ``taskset -c 0,1`` it had not finished when CI's 120 minutes ran out, with 42 of its 59 RMS error runs done (Timing of the closing CI, below).
+
+Where a whole-detector run spends its time
+   Three copies of one rms_error run (tt, 100 mV rms, 50 kHz, range A, 2.8 ms, commit c130c86's netlists) were started together on the 8-core machine, which ran up to four other single-thread simulations beside them, each in its own folder with signoff's ngspice start-up file and ``rusage all`` added. Device evaluation takes two thirds to three quarters of every run. The largest step of 0.01/fin forces most of the points, and the chop and clock edges the rest, with 3.8 iterations a point.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Run
+        - Sparse, 0.01/fin (c130c86)
+        - KLU, 0.01/fin
+        - KLU, 0.02/fin
+      * - Accepted time points
+        - 20,206
+        - 20,204
+        - 14,103
+      * - Rejected time points
+        - 1,298
+        - 1,295
+        - 2,136
+      * - Newton iterations
+        - 77,046
+        - 76,968
+        - 68,183
+      * - Device evaluation
+        - 255 s
+        - 237 s
+        - 192 s
+      * - Factoring
+        - 57 s
+        - 27 s
+        - 23 s
+      * - Solving
+        - 21 s
+        - 7.9 s
+        - 6.8 s
+      * - Whole run
+        - 382 s
+        - 324 s
+        - 260 s
+      * - RMS error, straight lines between points
+        - +1.1402%
+        - +1.1402%
+        - +1.2283%
+      * - RMS error, monotone cubic between points
+        - +1.1095%
+        - +1.1095%
+        - +1.1237%
+
+KLU
+   ngspice's KLU solver gave the same reading to the sixth digit and ran 1.18 times faster. Every whole-detector bench now sets ``.options klu`` in the drive that it includes (benches/include/arlen_drive.spice). The block benches keep Sparse, and the V-to-I noise bench must, since KLU breaks .noise.
+
+The input's rms read low between the points
+   tools/rms_error.py squared the input difference as straight lines between the simulator's points. A sine read that way comes out low by a fraction that grows with the square of the step: 0.03% at the bench's 100 points a period, and 0.10% at 50 points a period. The difference, 0.07 point, was most of the +0.09 point that an earlier trial with a step of 0.02/fin gave. The script now joins the points with a shape-preserving cubic (Fritsch and Butland slopes) and squares that exactly, which reads the 100 mV source as 99.9998 mV at 100 points a period and 99.9996 mV at 50, and still reads a square wave without overshoot (tests/cases/sine_coarse holds 20 points a period). This lowered every RMS error reading by about 0.03 point. The output's mean, which the trapezoidal rule takes, moved by 0.014% or less with the longer step. The largest step of every whole-detector bench is now 0.02/fin, which saves a third of the points and a fifth of the time. Comparisons at tt on the same netlists, 0.01/fin against 0.02/fin, both read with the cubic: 100 mV, 50 kHz, +1.1095% against +1.1237%; 10 mV, 10 kHz, −0.0990% against −0.0949%; 100 mV, 100 kHz, +0.9905% against +0.9914%. A step of 0.04/fin at fast_hot, 100 mV, 100 kHz, read +1.3756% against +1.2884%, so it was not taken.
+
+Merged units moved the mismatch draws
+   The 50-unit inverting arrays of rms_avg and its 4, 16 and 4 output units were merged into kit devices with m and mult set to the count (182 transistors to 63). The DC figures did not move: the conveyor's current into C_int against ISQ agreed to four digits, and IFB and Iout against VC to 3·10⁻⁷ (rms_avg_transfer at tt). The mismatch rows did move. With the output units merged, avg_ifb_ratio_mismatch_tenth read −1.21% against its ±1% and the full-scale row −0.95%, and avg_offset_mismatch read −52 pA against 43.5 pA; with only the arrays merged, the same ratio row read +1.08% (``signoff sim signoff/arlen_rms.toml rms_avg_ratio --corner tt --samples 20``). The kit draws one value for each instance in netlist order, so a merge also gives every later instance of the block another draw, and the ratio row's 3-sigma sits close enough to its limit that a new draw can cross it. Every unit is a separate instance again, and the rows read as at commit c130c86 (−0.876% and +0.655% at a tenth of full scale). Only the boost legs use m and mult, with the same instance count as before (Boost legs off balance, under Averager).
+
+Windows of the settled rows
+   Each rms_error run now prints drift_pct, its reading less the reading of the same window one beat period earlier. A shorter run was compared with the long run at every corner by reading the long run's own waveform over windows that end one and two beat periods before 2.8 ms (``signoff sim signoff/arlen_rms.toml rms_error --corner CORNER --samples 0 --at vrms=V --at fin=F --at rng=0``, then ``python3 tools/rms_error.py --dir RUN --stop T``), on the netlists of this work with the averager's units merged, which does not move a DC figure. A short window must read within 0.05 point of the long one.
+
+   .. list-table:: RMS error over the long window, and the change when the window ends one or two beat periods earlier
+      :header-rows: 1
+
+      * - Corner
+        - Point
+        - 2.4 to 2.8 ms
+        - One beat earlier
+        - Two beats earlier
+      * - tt
+        - 100 mV, 50 kHz
+        - +1.126%
+        - −0.008 (to 2.21 ms)
+        - +0.616 (to 1.621 ms)
+      * - tt
+        - 10 mV, 10 kHz
+        - −0.095%
+        - −0.055 (to 2.523 ms)
+        - −0.181 (to 2.247 ms)
+      * - tt
+        - 100 mV, 100 kHz
+        - +0.991%
+        - +0.029 (to 2.505 ms)
+        - +0.010 (to 2.21 ms)
+      * - tt
+        - 30 mV, 50 kHz
+        - +0.780%
+        - −0.076 (to 2.21 ms)
+        - +0.431 (to 1.621 ms)
+      * - slow_cold
+        - 100 mV, 50 kHz
+        - +0.292%
+        - +0.044 (to 2.21 ms)
+        - +0.656 (to 1.621 ms)
+      * - slow_cold
+        - 10 mV, 10 kHz
+        - −0.120%
+        - −0.072 (to 2.523 ms)
+        - −0.229 (to 2.247 ms)
+      * - slow_cold
+        - 100 mV, 100 kHz
+        - +0.235%
+        - +0.021 (to 2.505 ms)
+        - +0.014 (to 2.21 ms)
+      * - slow_cold
+        - 30 mV, 50 kHz
+        - +0.329%
+        - −0.018 (to 2.21 ms)
+        - +0.465 (to 1.621 ms)
+      * - fast_hot
+        - 100 mV, 50 kHz
+        - +1.501%
+        - −0.045 (to 2.21 ms)
+        - +0.496 (to 1.621 ms)
+      * - fast_hot
+        - 10 mV, 10 kHz
+        - −0.512%
+        - −0.035 (to 2.523 ms)
+        - −0.119 (to 2.247 ms)
+      * - fast_hot
+        - 100 mV, 100 kHz
+        - +1.288%
+        - +0.030 (to 2.505 ms)
+        - +0.003 (to 2.21 ms)
+      * - fast_hot
+        - 30 mV, 50 kHz
+        - +0.936%
+        - −0.120 (to 2.21 ms)
+        - +0.371 (to 1.621 ms)
+
+   The windows at 10 kHz and at 30 mV, 50 kHz miss, and the 100 kHz point was compared at 100 mV alone, so every settled row keeps its long window: rms_error, supply_current, supply_ripple and the model bench's transistor run. The cause is the boost's exit (Boost exit holds the ripple, under Averager): a window that opens near 1.2 ms needs a boost that ends without holding its ripple.
+
+Drift of the long window
+   In the CI run of commit e65f59c, drift_pct of the long window, against the same window one beat period earlier, was 0.008 point at tt, 100 mV, 50 kHz, and reached 0.18 point at fast_hot, 30 mV, 50 kHz, range B, −0.13 point at 10 and 30 mV, 100 kHz, and 0.28 point in one of the 40 mismatch samples. At low levels the output is still moving by a few tenths of a point between 1.8 and 2.4 ms after the start, which every accuracy row takes with a wide margin (the worst reading is −1.31% against ±8%), and which the power-up row, 4 ms after the start, bounds at 0.29%.
+
+Model bench
+   The model bench's block tables at tt took 30 to 37 s of one core against 730 s, with the model's figures within 0.0001 point, once each point of their DC sweeps started from its neighbour (Block runs slow under signoff's ngspice settings, under Real-number model). Its transistor run is the rms_error deck, so it gained the changes above.
+
+Circuit changes against commit c130c86
+   netgen compared the averager's netlist of this work with that of commit c130c86 (``netgen -batch lvs "OLD rms_avg" "NEW rms_avg" $PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl``, the old netlist written by xschem from ``git show c130c86:xschem/rms_avg.sch``). The circuits match uniquely, with property errors on two devices alone: Mbp_top (W 8 to 40, L 0.5 to 0.15) and Mbn_bot (W 4 to 10, L 0.5 to 0.15). Mbp and Mbn changed from one device of W = 210 and 42 to seven units of W = 30 and 6 in one device, which netgen reads as the same total width, so it lists no error for them. No other block changed. These are the netlists that the redrawn schematics are compared with (DR-25).
+
+CPU table
+   .. list-table:: Minutes of one core in the CI run of commit e65f59c on 8 cores, from the file times of each run folder (tools/cpu_table.py), with signoff running eight at a time
+      :header-rows: 1
+
+      * - Simulation
+        - Runs
+        - In all
+        - Slowest run
+        - In all, CI run of commit afd6cf1
+      * - rms_error (seven accuracy rows at three corners, two 20-sample mismatch rows)
+        - 59
+        - 169.5
+        - 4.5
+        - 219
+      * - range_change
+        - 3
+        - 32.1
+        - 11.2
+        - 44
+      * - supply_ripple
+        - 3
+        - 21.4
+        - 7.2
+        - 26
+      * - rms_sqdiv_law (with its 20 mismatch samples)
+        - 38
+        - 17.1
+        - 0.7
+        - 12
+      * - planted faults (three, each rerunning its row)
+        - 9
+        - 15.4
+        - 4.1
+        - not in that table
+      * - power_up
+        - 3
+        - 14.9
+        - 7.0
+        - 22
+      * - model (the main point at three corners, the crest and ripple points at tt)
+        - 5
+        - 13.6
+        - 4.0
+        - 52
+      * - power_down
+        - 3
+        - 9.4
+        - 3.3
+        - 14
+      * - supply_current
+        - 2
+        - 5.5
+        - 3.1
+        - 7
+      * - logic_bench and logic_flow
+        - 2
+        - 5.4
+        - 4.2
+        - 4
+      * - every other block and loop bench, and the extraction
+        - 169
+        - 19.1
+        - 1.6
+        - 13
+      * - all, with the drawn core's configuration (4.7)
+        - 308
+        - 328.4
+        -
+        - 414 (spec group alone)
+
+Timing of the closing CI
+   ``bash .ci/run`` on a clean clone of commit e65f59c, with ../shared beside it, an empty HOME and nothing else running, took 44.8 minutes (2,685 s) on 8 cores, against 63 minutes for commit c130c86 and the 30 minutes aimed at. The detector's configuration ended SIGNOFF OPEN with the lock PASS, 76 of 80 spec items and its three planted faults, and the drawn core's SIGNOFF PASS. The simulations took 328 minutes of one core. ``taskset -c 0,1 bash .ci/run`` on another clean clone of the same commit, with an empty HOME and nothing else running, was stopped by CI's 120-minute limit (``timeout 7200``) before it finished. By then it had finished 42 of the 59 RMS error runs, the three range-change, supply-ripple and power-up runs, the five model runs, both supply-current runs, the logic's bench, reset test and flow, and the CMFB loop's six runs, 235 minutes of one core in 118 minutes. Not reached were the last 17 RMS error runs, the power-down runs, every block bench but the CMFB loop, the planted faults and the drawn core's configuration, about 120 minutes of one core on the 8-core run's figures, so the whole run would take about 180 minutes on two cores against about 330 for commit c130c86 and the 70 minutes allowed. On two cores an RMS error run took 2.9 minutes on average and 5.0 at most, a range-change run up to 15.0 minutes, supply ripple 7.3, power-up 6.7 and a model run 5.0, so every bench's time-out leaves at least half again its slowest run (range_change 40 minutes, the others 20 or 30).
+
 Crossings
 ---------
 

@@ -22,23 +22,23 @@ CLK, RST_N, EN, RANGE --> rms_ctrl (SystemVerilog, Icarus in ngspice) --> bias_e
 
 ## Results
 
-The figures below come from the CI run `bash .ci/run` on a clean clone of commit afd6cf1, which ran `signoff run` on both configurations in 56 minutes (3,364 s) on 8 cores. The CI run on a clean clone of commit 2c4f7f3, which gave the model's tables a row more at each end and rewrote the docs, gave the same figures in 63 minutes (3,762 s). Every block is simulated at transistor level with the logic in Icarus; the squarer/divider core rms_sqdiv is its extracted layout (capacitance only), and the other blocks are netlists of their xschem schematics. The model rows compare the real-number model, with parameters taken from block runs at the same corner in the same run, against the transistors. Worst means the worst point over tt, slow_cold and fast_hot where the row covers every corner.
+The figures below come from the CI run `bash .ci/run` on a clean clone of commit e65f59c, which ran `signoff run` on both configurations in 45 minutes (2,685 s) on 8 cores and 328 minutes of one core. On a 2-core machine (`taskset -c 0,1 bash .ci/run` on another clean clone of the same commit) the run had not finished when CI's 120 minutes ran out, with 42 of its 59 RMS error runs done, and would take about 180 minutes in all, so a 2-core machine cannot land work yet (pending key ci_time). Every block is simulated at transistor level with the logic in Icarus; the squarer/divider core rms_sqdiv is its extracted layout (capacitance only), and the other blocks are netlists of their xschem schematics. The model rows compare the real-number model, with parameters taken from block runs at the same corner in the same run, against the transistors. Worst means the worst point over tt, slow_cold and fast_hot where the row covers every corner.
 
 | Row of the specification | Limit | Worst | At | Status |
 |---|---|---|---|---|
-| RMS error, 100 mV rms, 50 kHz, range A | ±3% | +1.14% | tt | met |
-| RMS error, 10 mV rms, 10 kHz, range A | ±8% | −0.49% | fast_hot | met |
-| RMS error, 100 mV rms, 100 kHz, range A | ±8% | +1.31% | fast_hot | met |
-| RMS error, 30 mV rms, 50 kHz, range B | ±8% | −0.85% | fast_hot | met |
-| RMS error, 300 mV rms, 50 kHz, range B | ±8% | +1.80% | fast_hot | met |
-| RMS error, 30 mV rms, 50 kHz, range A, mismatch (3-sigma, 20 samples) | ±8% | −1.41% to +3.21% | tt | met |
-| Output shift under a 20 mV, 1 MHz supply square wave, 10 mV rms | 2% of full scale | 0.047% | tt | met |
-| CMFB phase margin, both ranges | ≥ 55° | 93.2° | fast_hot | met |
+| RMS error, 100 mV rms, 50 kHz, range A | ±3% | +1.13% | tt | met |
+| RMS error, 10 mV rms, 10 kHz, range A | ±8% | −0.51% | fast_hot | met |
+| RMS error, 100 mV rms, 100 kHz, range A | ±8% | +1.29% | fast_hot | met |
+| RMS error, 30 mV rms, 50 kHz, range B | ±8% | −0.84% | fast_hot | met |
+| RMS error, 300 mV rms, 50 kHz, range B | ±8% | +1.78% | fast_hot | met |
+| RMS error, 30 mV rms, 50 kHz, range A, mismatch (3-sigma, 20 samples) | ±8% | −1.43% to +3.20% | tt | met |
+| Output shift under a 20 mV, 1 MHz supply square wave, 10 mV rms | 2% of full scale | 0.044% | slow_cold | met |
+| CMFB phase margin, both ranges | ≥ 55° | 93.3° | fast_hot | met |
 | Output error 4 ms after power-up, 10 mV rms | 2% of final | 0.29% | fast_hot | met |
 | Supply current, range A, 100 mV rms | ≤ 500 µA | 423 µA | tt | met |
 | Supply current, range B, 300 mV rms | ≤ 500 µA | 423 µA | tt | met |
 | Model against transistors, 100 mV rms, 50 kHz, range A | ≤ 3% | 0.59% | fast_hot | met |
-| Extra error of a crest-factor-2.5 pulse train, 100 mV rms, range A (model, stretch) | ≤ 5% | 7.89% | tt | missed, pending |
+| Extra error of a crest-factor-2.5 pulse train, 100 mV rms, range A (model, stretch) | ≤ 5% | 7.80% | tt | missed, pending |
 | Ripple, 100 mV rms, 10 kHz, range A (model, stretch) | ≤ 2% of reading | 1.78% | tt | met |
 | Self-checking bench of the control logic around the model | no failure | 0 | | met |
 | Reset test in Icarus | no unknown output | 0 | | met |
@@ -46,7 +46,7 @@ The figures below come from the CI run `bash .ci/run` on a clean clone of commit
 | Setup and hold slack at the slow and fast corners, 5% derate | ≥ 0 | 0.159 ns (hold, fast) | | met |
 | Squarer law of the drawn core, extracted (signoff/rms_sqdiv.toml), a tenth and full scale | ±2.5% | −1.14% | slow_cold | met |
 
-The drawn core has no DRC error, matches its schematic in LVS, and measures 266,511 µm², from `signoff run signoff/rms_sqdiv.toml` in the same CI run, which ended SIGNOFF PASS. The detector's configuration ended SIGNOFF OPEN, every failing item being on the pending list, and its three planted faults were caught: a replica array one unit short, an integrating capacitor drawn at half its size, which fails the averager's time-constant row (a model run on the patched copy, outside CI, read 3.53% ripple at 10 kHz against 1.78%), and a READY count one cycle late in the logic. The mismatch spread is an estimate from 20 samples, and it moves with the instance order of the netlists: the CI run of commit a808e93, on the same circuits written as hand-made SPICE, read −1.00% to +2.53%, and the CI run of commit e4b297d, before the core was redrawn with fewer gates, −2.54% to +4.19%. The wider figures are the ones to design against (datasheet, Known limits of this release). The project's own rows (block benches, loop margins, power-down, start-up peak, range change, the 100 kHz rows and block mismatch) are in the same run's table, build/signoff/arlen_rms/spec/table.md, and the datasheet sums them up. Every row that is missed, and every part not built yet, is on signoff/pending with its reason and best figure.
+The drawn core has no DRC error, matches its schematic in LVS, and measures 266,511 µm², from `signoff run signoff/rms_sqdiv.toml` in the same CI run, which ended SIGNOFF PASS. The detector's configuration ended SIGNOFF OPEN, every failing item being on the pending list, and its three planted faults were caught: a replica array one unit short, an integrating capacitor drawn at half its size, which fails the averager's time-constant row (a model run on the patched copy, outside CI, read 3.53% ripple at 10 kHz against 1.78%), and a READY count one cycle late in the logic. The mismatch spread is an estimate from 20 samples, and it moves with the instance order of the netlists: the CI run of commit a808e93, on the same circuits written as hand-made SPICE, read −1.00% to +2.53%, and the CI run of commit e4b297d, before the core was redrawn with fewer gates, −2.54% to +4.19%. The RMS error script now squares the input as a cubic between the simulator's points, which lowered every reading by about 0.03 point against the runs before commit e65f59c (doc/design_notes.rst, CI time). The wider figures are the ones to design against (datasheet, Known limits of this release). The project's own rows (block benches, loop margins, power-down, start-up peak, range change, the 100 kHz rows and block mismatch) are in the same run's table, build/signoff/arlen_rms/spec/table.md, and the datasheet sums them up. Every row that is missed, and every part not built yet, is on signoff/pending with its reason and best figure.
 
 ## Using it
 
