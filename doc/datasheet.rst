@@ -105,7 +105,7 @@ After EN rises, the control logic sets bias_en on the third rising clock edge (t
 
 While bias_en is high, the logic toggles a chop signal on every rising clock edge, 16.384 kHz. The squarer/divider has two identical loops, and the chop exchanges their roles, one squaring the input and the other the DC replica, by steering cascode gates only, so the mismatch of the two loops averages out over each chop period. The output then carries a small ripple at the chop frequency and its harmonics; average it over whole chop periods as well as whole input periods.
 
-Boost raises the gain of both conveyor halves alike, so the loop settles to the same reading while boost holds as after it. It also raises the output's ripple eightfold, and at the exit the loop keeps the part of that ripple that stood at that instant, up to about 2% of the reading at 50 kHz and five times more at 10 kHz, which then decays with the loop's time constant (a design run at tt on the schematic of the other blocks, Design notes, Boost exit holds the ripple). Read the output once READY is high: 4 ms after EN it is within 0.3% of its final value at 10 mV (power-up row), while 2.4 ms after EN it may still move by 0.2 to 0.3% at low levels.
+Boost raises the gain of both conveyor halves alike, so the loop settles to the same reading while boost holds as after it. It also raises the output's ripple eightfold, and at the exit the loop keeps the part of that ripple that stood at that instant, up to about 2% of the reading at 50 kHz and five times more at 10 kHz, which then decays with the loop's time constant (a design run at tt on the schematic of the other blocks, Design notes, Boost exit holds the ripple). Read the output once READY is high: 4 ms after EN it is within 0.3% of its final value at 10 mV (power-up row), while 2.4 ms after EN it still moves by up to 0.18% at 30 mV and 0.28% in one mismatch sample over one beat period (drift_pct in the CI run of commit e65f59c, squarer/divider extracted, other blocks schematic).
 
 The loop that sets the output is first order. Its time constant is 0.26 ms at full scale and 0.32 ms at a tenth of full scale at tt (0.21 to 0.37 ms over the corners), from benches/rms_avg_gm.sp in the CI run of commit e65f59c on the schematic. The output ripple at twice the input frequency is 1.78% of the reading at 10 kHz and 0.18% at 100 kHz, half its peak-to-peak over the mean, on the model at tt at 100 mV on range A (model bench in the same run, and ``make model-sweeps``), so average the output over whole input periods.
 
