@@ -1064,7 +1064,7 @@ Boost legs off balance
    The boost legs were one pfet_01v8 of W = 210 and one nfet_01v8 of W = 42, each behind a narrow source switch (8/0.5 and 4/0.5). Their push and pull ratios were 0.1364 and 0.1457 against the 0.14 of seven output units, so with boost on the conveyor's push and pull difference was −5.6% at 1 µA of ISQ and its offset −0.73 nA (the model's conveyor table at tt, commit c130c86). The loop settles where the difference balances the rectified ripple, so while boost held, the output sat about 0.9% low, and it had to walk back after the exit. Each boost leg is now seven output units as one kit device with m and mult of 7, and its source switch is wide enough (40/0.15 and 10/0.15) that its drop stays under 0.1 mV at the error current peaks. With boost on the difference is 0.19% at 0.3 µA and 0.13% at 3 µA, as with boost off, and the offset −45 pA (rms_avg_transfer with boost 0 and 1 at tt, run through model/extract_params.py). The instance count is the same, so every mismatch draw of the block is the same as before.
 
 Boost exit holds the ripple
-   A power-up run of the detector at tt, 100 mV rms, 50 kHz (rms_error's deck with VC saved, commit c130c86) showed VC riding a 44 mV peak-to-peak ripple at 100 kHz while boost held, eight times the ripple without boost, since boost raises the loop gain eightfold. At the exit, 1.07 ms after the start, VC was near the top of that ripple, and the output's mean jumped by about 2% and took the loop's own time constant to decay. The frozen part is seven eighths of the boosted ripple at the exit's phase of the input, so it grows as 1/fin and is five times larger at 10 kHz, and in a mismatch sample the chop's triangle adds to it, since the exit falls on a chop edge, where the triangle peaks. Averaged over whole beat periods, the output then decays and undershoots by 0.03% (slow_cold, 10 mV) to 0.11% (fast_hot, 10 mV) near 1.9 ms before it settles, with VC undershooting by the same amount, while the offset integrator of rms_vi, its input bypass nodes and the bandgap's compensation node were settled by 0.8 ms. Balancing the boost legs removed the low drift during boost, but not the frozen ripple. A boost that ends without holding a ripple (a gain that fades over many ripple periods, in step on the push and pull sides) is not built, so the settled windows stay where they were (CI time, below).
+   A power-up run of the detector at tt, 100 mV rms, 50 kHz (rms_error's deck with VC saved, commit c130c86) showed VC riding a 44 mV peak-to-peak ripple at 100 kHz while boost held, eight times the ripple without boost, since boost raises the loop gain eightfold. At the exit, 1.07 ms after the start, VC was near the top of that ripple, and the output's mean jumped by about 2% and took the loop's own time constant to decay. The frozen part is seven eighths of the boosted ripple at the exit's phase of the input, so it grows as 1/fin and is five times larger at 10 kHz, and in a mismatch sample the chop's triangle adds to it, since the exit falls on a chop edge, where the triangle peaks. Averaged over whole beat periods, the output then decays and undershoots by 0.03% (slow_cold, 10 mV) to 0.11% (fast_hot, 10 mV) near 1.9 ms before it settles (rms_error runs at 50 kHz with the balanced boost legs and the averager's units merged, a state of this work that does not move a DC figure), with VC undershooting by the same amount, while the offset integrator of rms_vi, its input bypass nodes and the bandgap's compensation node were settled by 0.8 ms. Balancing the boost legs removed the low drift during boost, but not the frozen ripple. A boost that ends without holding a ripple (a gain that fades over many ripple periods, in step on the push and pull sides) is not built, so the settled windows stay where they were (CI time, below).
 
 Real-number model
 -----------------
