@@ -12,7 +12,7 @@ With the input difference vd = INP − INN, the output current is
 
    I_{OUT} = \frac{G_m \, V_{rms}}{4\sqrt{2}} \cdot \frac{I_{BIAS}}{10\,\mu A}
 
-where Gm is 200 µS on range A and 66.7 µS on range B. Full scale is 100 mV rms on range A and 300 mV rms on range B, and gives 3.536 µA on either range. The gain follows IBIAS directly, so a 1% error in the bench current is a 1% error in the reading. By design the squarer's range (4·Ib against the input's rms current) reaches a crest factor of 2.8 at full scale on range A, and on range B a sine at full scale and a crest factor of 2.8 up to half scale. These are design values, not measured ones, and pulse trains read low today (see the limits at the end).
+where Gm is 200 µS on range A and 66.7 µS on range B. Full scale is 100 mV rms on range A and 300 mV rms on range B, and gives 3.536 µA on either range. The gain follows IBIAS, slightly more than one for one toward full scale, so the tolerance of the bench current adds at least in full to the gain error. By design the squarer's range (4·Ib against the input's rms current) reaches a crest factor of 2.8 at full scale on range A, and on range B a sine at full scale and a crest factor of 2.8 up to half scale. The V-to-I converter's tail current also bounds the peak input current, and at the fast corner it compresses peaks near 280 mV on range A. The squarer's figures are design values, not measured ones, and pulse trains read low today (see the limits at the end).
 
 .. list-table:: Ranges
    :header-rows: 1
@@ -29,7 +29,7 @@ where Gm is 200 µS on range A and 66.7 µS on range B. Full scale is 100 mV rms
    * - IOUT at full scale
      - 3.536 µA
      - 3.536 µA
-   * - Crest factor held at full scale, design
+   * - Crest factor held at full scale, design (squarer)
      - 2.8
      - 1.41, and 2.8 up to half scale
    * - RMS error at tt, 50 kHz, transistors
@@ -73,7 +73,7 @@ Pins
      - 32.768 kHz clock. It times the enable sequence and drives the squarer's chop at 16.384 kHz, so it must run whenever EN is high
    * - RST_N
      - digital in
-     - Asynchronous reset, active low
+     - Asynchronous reset, active low. Pulse it low once the supply is up, or hold EN low for at least three rising edges of CLK after power-up, since the logic wakes in an unknown state and READY can otherwise rise before the output has settled.
    * - READY
      - digital out
      - High once the output has settled after enable or a range change
@@ -103,11 +103,11 @@ After EN rises, the control logic sets bias_en on the third rising clock edge (t
    * - RST_N low
      - every output falls at once, without the clock A change of RANGE switches the V-to-I converter's degeneration, repeats the boost and drops READY for 131 cycles. With EN low every branch is off, the bandgap and its start-up stop, and the averager's capacitor is discharged, so the next enable starts from zero. The IBIAS diode stays connected, so the bench current always has a path.
 
-While bias_en is high, the logic toggles a chop signal on every rising clock edge, 16.384 kHz. The squarer/divider has two identical loops, and the chop exchanges their roles, one squaring the input and the other the DC replica, by steering cascode gates only, so the mismatch of the two loops averages out over each chop period. The output then carries a small ripple at the chop frequency and its harmonics; average it over whole chop periods as well as whole input periods.
+While bias_en is high, the logic toggles a chop signal on every rising clock edge, 16.384 kHz. The squarer/divider has two identical loops, and the chop exchanges their roles, one squaring the input and the other the DC replica, by steering cascode gates only, so the mismatch of the two loops averages out over each chop period. The output then carries a small ripple at the chop frequency and its harmonics. Average it over whole periods of the beat between twice the input frequency and the nearest multiple of 16.384 kHz (0.59 ms at 50 kHz). A shorter window, one chop period included, carries part of a wobble at that beat. Where twice the input frequency is a multiple of 16.384 kHz the beat stands still, and part of it stays in the reading.
 
-Boost raises the gain of both conveyor halves alike, so the loop settles to the same reading while boost holds as after it. It also raises the output's ripple eightfold, and at the exit the loop keeps the part of that ripple that stood at that instant, up to about 2% of the reading at 50 kHz and five times more at 10 kHz, which then decays with the loop's time constant (a design run at tt on the schematic of the other blocks, Design notes, Boost exit holds the ripple). Read the output once READY is high: 4 ms after EN it is within 0.3% of its final value at 10 mV (power-up row), while 2.4 ms after EN it still moves by up to 0.18% at 30 mV and 0.28% in one mismatch sample over one beat period (drift_pct in the CI run of commit e65f59c, squarer/divider extracted, other blocks schematic).
+Boost raises the gain of both conveyor halves alike, so the loop settles to the same reading while boost holds as after it. It also raises the output's ripple eightfold, and at the exit the loop keeps the part of that ripple that stood at that instant, up to about 2% of the reading at 50 kHz and five times more at 10 kHz, which then decays with the loop's time constant (a design run at tt on the schematic of the other blocks, Design notes, Boost exit holds the ripple). Read the output once READY is high. At 10 mV a 0.1 ms mean taken 4 ms after EN is within 0.3% of its final value at one phase of the input against CLK (power-up row), while 2.4 ms after EN the output still moves by up to 0.18% at 30 mV and 0.28% in one mismatch sample over one beat period (drift_pct in the CI run of commit e65f59c, squarer/divider extracted, other blocks schematic).
 
-The loop that sets the output is first order. Its time constant is 0.26 ms at full scale and 0.32 ms at a tenth of full scale at tt (0.21 to 0.37 ms over the corners), from benches/rms_avg_gm.sp in the CI run of commit e65f59c on the schematic. The output ripple at twice the input frequency is 1.78% of the reading at 10 kHz and 0.18% at 100 kHz, half its peak-to-peak over the mean, on the model at tt at 100 mV on range A (model bench in the same run, and ``make model-sweeps``), so average the output over whole input periods.
+The loop that sets the output is first order. Its time constant is 0.26 ms at full scale and 0.32 ms at a tenth of full scale at tt (0.21 to 0.37 ms over the corners), from benches/rms_avg_gm.sp in the CI run of commit e65f59c on the schematic. These figures take the squarer's small-signal gain as the ideal law's. The drawn squarer's is higher, so the whole loop settles somewhat faster than they say. The output ripple at twice the input frequency is 1.78% of the reading at 10 kHz and 0.18% at 100 kHz, half its peak-to-peak over the mean, on the model at tt at 100 mV on range A (model bench in the same run, and ``make model-sweeps``), so average the output as described under Operation.
 
 Performance
 -----------
@@ -173,7 +173,7 @@ The figures come from the CI run of commit e65f59c (``bash .ci/run`` on a clean 
      - 0.044% of full scale (slow_cold)
      - 2%
    * - Output error 4 ms after power-up
-     - 10 mV rms, 50 kHz, range A
+     - 10 mV rms, 50 kHz, range A, a 0.1 ms mean 4 ms after the event against a 0.4 ms mean, at one phase of the input against CLK
      - 0.26% of final
      - 0.29% of final (fast_hot)
      - 2%
@@ -183,7 +183,7 @@ The figures come from the CI run of commit e65f59c (``bash .ci/run`` on a clean 
      - 0.75 of full scale (fast_hot)
      - 1.5
    * - Output error 4 ms after a change of RANGE, each way
-     - 100 mV rms, 50 kHz, range A to B and back
+     - 100 mV rms, 50 kHz, range A to B and back, a 0.1 ms mean 4 ms after the event against a 0.4 ms mean, at one phase of the input against CLK
      - 0.13% of final
      - 0.17% of final (fast_hot)
      - 2%
@@ -416,6 +416,6 @@ Every row of the specification that is not met yet is on the pending list (signo
 - Pulse trains read low, since the DC replica matches a sine and not pulses. On the squarer's own bench a crest factor of 2.5 reads about 16% low at a tenth of full scale and about 3% low at full scale (benches/rms_sqdiv_law.sp, tt; −17.5% at slow_cold). The whole detector on the model reads a bipolar crest-factor-2.5 train 7.8% below a sine at full scale on range A, because the averager's conveyor also runs out of push current near 21 µA of error current at the pulse peaks, and 14.6% below at a tenth of full scale (``make model-sweeps``). Readings of signals other than sines carry these errors.
 - Under mismatch the reading holds ±8% (3-sigma −2.85% to +2.87% at 10 mV and −1.43% to +3.20% at 30 mV), but three block rows still miss their own budgets: the DC at the V-to-I output (0.59 µA 3-sigma against 0.2 µA), the conveyor's push and pull difference (5.8% against 1.5% at a tenth of full scale) and the squarer's comparison (−1.86% against ±1.5%). These are estimates from 20 fixed-seed samples, and they move with the instance order of the netlists. The CI run of commit a808e93, on the same circuits written as hand-made SPICE, read −2.33% to +1.88% and −1.00% to +2.53%; with 40 samples at 30 mV (``signoff sim`` on commit a808e93) the spread was −1.46% to +2.69%, and the same 40 samples on the core as first drawn, before its large devices were redrawn with fewer gates, read −2.39% to +3.83%; the CI run of commit e4b297d, on that first drawing, read −4.50% to +3.98% at 10 mV and −2.54% to +4.19% at 30 mV. Design against the widest of these figures.
 - The squarer/divider draws 158 to 162 µA at full scale against the project's 125 µA, which leaves the whole detector at 423 µA against the 500 µA limit.
-- The output carries ripple at the 16.384 kHz chop and its harmonics; its size was not simulated as a figure on transistors, and the model has no mismatch to make it, so average the output over whole chop periods.
+- The output carries ripple at the 16.384 kHz chop and its harmonics; its size was not simulated as a figure on transistors, and the model has no mismatch to make it, so average the output as described under Operation.
 - Noise was estimated from ``.noise`` on the V-to-I converter alone. It adds about 3.6% to the reading at 1% of full scale and 0.4% at 3% of full scale.
 - The model was compared with the transistors at 100 mV rms, 50 kHz, range A only; its other figures are the model's own. Only the squarer/divider is drawn, and the schematics connect most devices by net labels rather than drawn wires.

@@ -4,7 +4,7 @@ arlen-rms is a true-RMS-to-DC detector IP for the bioimpedance channel of a wear
 
     IOUT = Vrms · Gm / (4·√2),   Gm = 200 µS (range A) or 66.7 µS (range B)
 
-which is 3.536 µA at full scale on either range. A DC replica of the squarer cancels its 2·Ib term and its departure from the square law, and a bandgap gain reference scales the output by IBIAS/I_REF so that the poly sheet resistance drops out of the gain. The 10 µA bench current IBIAS is the only absolute reference, and its tolerance adds directly to the gain.
+which is 3.536 µA at full scale on either range. A DC replica of the squarer cancels its 2·Ib term and its departure from the square law, and a bandgap gain reference scales the output by IBIAS/I_REF so that the poly sheet resistance drops out of the gain. The 10 µA bench current IBIAS is the only absolute reference, and its tolerance adds at least in full to the gain error.
 
 ## Block diagram
 
