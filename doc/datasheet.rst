@@ -105,7 +105,7 @@ After EN rises, the control logic sets bias_en on the third rising clock edge (t
 
 While bias_en is high, the logic toggles a chop signal on every rising clock edge, 16.384 kHz. The squarer/divider has two identical loops, and the chop exchanges their roles, one squaring the input and the other the DC replica, by steering cascode gates only, so the mismatch of the two loops averages out over each chop period. The output then carries a small ripple at the chop frequency and its harmonics. Average it over whole periods of the beat between twice the input frequency and the nearest multiple of 16.384 kHz (0.59 ms at 50 kHz). A shorter window, one chop period included, carries part of a wobble at that beat. Where twice the input frequency is a multiple of 16.384 kHz the beat stands still, and part of it stays in the reading.
 
-Boost raises the gain of both conveyor halves alike, so the loop settles to the same reading while boost holds as after it. It also raises the output's ripple eightfold, and at the exit the loop keeps the part of that ripple that stood at that instant, up to about 2% of the reading at 50 kHz and five times more at 10 kHz, which then decays with the loop's time constant (a design run at tt on the schematic of the other blocks, Design notes, Boost exit holds the ripple). Read the output once READY is high. At 10 mV a 0.1 ms mean taken 4 ms after EN is within 0.3% of its final value at one phase of the input against CLK (power-up row), while 2.4 ms after EN the output still moves by up to 0.18% at 30 mV and 0.28% in one mismatch sample over one beat period (drift_pct in the CI run of commit e65f59c, squarer/divider extracted, other blocks schematic).
+Boost raises the gain of both conveyor halves alike, so the loop settles to the same reading while boost holds as after it. It also raises the output's ripple eightfold, and at the exit the loop keeps the part of that ripple that stood at that instant, up to about 2% of the reading at 50 kHz and five times more at 10 kHz, which then decays with the loop's time constant (a design run at tt on the schematic of the other blocks, Design notes, Boost exit holds the ripple). Read the output once READY is high, about 4 ms after EN (the power-up row under Performance gives its error then), while 2.4 ms after EN the output still moves by up to 0.18% at 30 mV and 0.28% in one mismatch sample over one beat period (drift_pct in the CI run of commit e65f59c, squarer/divider extracted, other blocks schematic).
 
 The loop that sets the output is first order. Its time constant is 0.26 ms at full scale and 0.32 ms at a tenth of full scale at tt (0.21 to 0.37 ms over the corners), from benches/rms_avg_gm.sp in the CI run of commit e65f59c on the schematic. These figures take the squarer's small-signal gain as the ideal law's. The drawn squarer's is higher, so the whole loop settles somewhat faster than they say. The output ripple at twice the input frequency is 1.78% of the reading at 10 kHz and 0.18% at 100 kHz, half its peak-to-peak over the mean, on the model at tt at 100 mV on range A (model bench in the same run, and ``make model-sweeps``), so average the output as described under Operation.
 
@@ -173,7 +173,7 @@ The figures come from the CI run of commit e65f59c (``bash .ci/run`` on a clean 
      - 0.044% of full scale (slow_cold)
      - 2%
    * - Output error 4 ms after power-up
-     - 10 mV rms, 50 kHz, range A, a 0.1 ms mean 4 ms after the event against a 0.4 ms mean, at one phase of the input against CLK
+     - 10 mV rms, 50 kHz, range A
      - 0.26% of final
      - 0.29% of final (fast_hot)
      - 2%
@@ -183,7 +183,7 @@ The figures come from the CI run of commit e65f59c (``bash .ci/run`` on a clean 
      - 0.75 of full scale (fast_hot)
      - 1.5
    * - Output error 4 ms after a change of RANGE, each way
-     - 100 mV rms, 50 kHz, range A to B and back, a 0.1 ms mean 4 ms after the event against a 0.4 ms mean, at one phase of the input against CLK
+     - 100 mV rms, 50 kHz, range A to B and back
      - 0.13% of final
      - 0.17% of final (fast_hot)
      - 2%
@@ -243,7 +243,7 @@ The figures come from the CI run of commit e65f59c (``bash .ci/run`` on a clean 
      - (tt only)
      - 2%
 
-The tt column is read from the run's values file (build/signoff/arlen_rms/spec/values.csv), and the worst column from its table. The crest row misses its stretch limit: the conveyor of the averager runs out of push current at the peaks of the error current (Known limits of this release).
+The tt column is read from the run's values file (build/signoff/arlen_rms/spec/values.csv), and the worst column from its table. Every RMS error reading, the mismatch rows and the model comparison included, is the mean over 2.4 to 2.8 ms after the start (4, 20 and 40 input periods at 10, 50 and 100 kHz). That window spans 1.45, 0.68 and 1.36 periods of the beat described under Operation, not a whole number, so each reading holds part of the wobble at that beat, whose size was not measured in this run. The two rows 4 ms after an event compare a 0.1 ms mean taken then with a later 0.4 ms mean, at one phase of the input against CLK. The crest row misses its stretch limit: the conveyor of the averager runs out of push current at the peaks of the error current (Known limits of this release).
 
 Curves
 ------

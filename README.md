@@ -22,7 +22,7 @@ CLK, RST_N, EN, RANGE --> rms_ctrl (SystemVerilog, Icarus in ngspice) --> bias_e
 
 ## Results
 
-The figures below come from the CI run `bash .ci/run` on a clean clone of commit e65f59c, which ran `signoff run` on both configurations in 45 minutes (2,685 s) on 8 cores and 328 minutes of one core. On a 2-core machine (`taskset -c 0,1 bash .ci/run` on another clean clone of the same commit) the run had not finished when CI's 120 minutes ran out, with 42 of its 59 RMS error runs done, and would take about 180 minutes in all, so a 2-core machine cannot land work yet (pending key ci_time). Every block is simulated at transistor level with the logic in Icarus; the squarer/divider core rms_sqdiv is its extracted layout (capacitance only), and the other blocks are netlists of their xschem schematics. The model rows compare the real-number model, with parameters taken from block runs at the same corner in the same run, against the transistors. Worst means the worst point over tt, slow_cold and fast_hot where the row covers every corner.
+The figures below come from the CI run `bash .ci/run` on a clean clone of commit e65f59c, which ran `signoff run` on both configurations in 45 minutes (2,685 s) on 8 cores and 328 minutes of one core. On a 2-core machine (`taskset -c 0,1 bash .ci/run` on another clean clone of the same commit) the run had not finished when CI's 120 minutes ran out, with 42 of its 59 RMS error runs done, and would take about 180 minutes in all, so a 2-core machine cannot land work yet (pending key ci_time). Every block is simulated at transistor level with the logic in Icarus; the squarer/divider core rms_sqdiv is its extracted layout (capacitance only), and the other blocks are netlists of their xschem schematics. The model rows compare the real-number model, with parameters taken from block runs at the same corner in the same run, against the transistors. Worst means the worst point over tt, slow_cold and fast_hot where the row covers every corner. No RMS error or settling reading of the detector spans whole periods of the beat between twice the input frequency and the nearest multiple of the 16.384 kHz chop, so each holds part of a wobble at that beat. The datasheet gives each row's window (Performance).
 
 | Row of the specification | Limit | Worst | At | Status |
 |---|---|---|---|---|
