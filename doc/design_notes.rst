@@ -1441,7 +1441,7 @@ Timing of the closing CI
    ``bash .ci/run`` on a clean clone of commit e65f59c, with ../shared beside it, an empty HOME and nothing else running, took 44.8 minutes (2,685 s) on 8 cores, against 63 minutes for commit c130c86 and the 30 minutes aimed at. The detector's configuration ended SIGNOFF OPEN with the lock PASS, 76 of 80 spec items and its three planted faults, and the drawn core's SIGNOFF PASS. The simulations took 328 minutes of one core. ``taskset -c 0,1 bash .ci/run`` on another clean clone of the same commit, with an empty HOME and nothing else running, was stopped by CI's 120-minute limit (``timeout 7200``) before it finished. By then it had finished 42 of the 59 RMS error runs, the three range-change, supply-ripple and power-up runs, the five model runs, both supply-current runs, the logic's bench, reset test and flow, and the CMFB loop's six runs, 235 minutes of one core in 118 minutes. Not reached were the last 17 RMS error runs, the power-down runs, every block bench but the CMFB loop, the planted faults and the drawn core's configuration, about 120 minutes of one core on the 8-core run's figures, so the whole run would take about 180 minutes on two cores against about 330 for commit c130c86 and the 70 minutes allowed. On two cores an RMS error run took 2.9 minutes on average and 5.0 at most, a range-change run up to 15.0 minutes, supply ripple 7.3, power-up 6.7 and a model run 5.0, so every bench's time-out leaves at least half again its slowest run (range_change 40 minutes, the others 20 or 30).
 
 A range B run that read like range A
-   ``bash .ci/run`` on a clean clone of commit 4be4d23 (documents only, on e65f59c's circuits and benches), with an empty HOME on 8 cores, ended SIGNOFF FAIL in 53 minutes (3,209 s) on one item: rms_err_b30m_100k read +202.6% at fast_hot (30 mV rms, 100 kHz, range B, over rms_error's 2.4 to 2.8 ms, 40 input periods and 1.36 beat periods). Its output settled at 1.070 µA against 0.354 µA, three times the range B value, as range A would give. Every other figure of the run equalled that of the CI run of commit e65f59c to the printed digit. ``signoff sim`` of the same point afterwards read −1.235%, as in the CI run of commit e65f59c, and its output equals the failing run's point for point up to 93.555 µs, the third rising clock edge after EN, where bias_en, rng_b, boost and chop rise together. There the two first part, by less than 1 fA, and the failing run then settles as if rng_b had stayed low. Three repeats of the failing run's own deck started together outside signoff, and 48 repeats of its first 0.25 ms, 16 at once on the 8 cores, agreed with each other in every printed digit. So one run out of about 300 took another path from the same circuit and stimulus at a logic edge, and no repeat has shown it again. The cause is not found. The suspect is the hand-over between ngspice and the Icarus simulation that d_cosim runs in a thread of its own (ngspice's Icarus shim waits on condition variables without a predicate): rng_b changes only once in a range B run, so an output event lost at that edge is never sent again. No bench changed (pending key nondeterministic_run).
+   ``bash .ci/run`` on a clean clone of commit 4be4d23 (documents only, on e65f59c's circuits and benches), with an empty HOME on 8 cores, ended SIGNOFF FAIL in 53 minutes (3,209 s) on one item: rms_err_b30m_100k read +202.6% at fast_hot (30 mV rms, 100 kHz, range B, over rms_error's 2.4 to 2.8 ms, 40 input periods and 1.36 beat periods). Its output settled at 1.070 µA against 0.354 µA, three times the range B value, as range A would give. The RMS error, supply-shift, CMFB, power-up, supply-current, model and logic figures that lead the run's values file read as the datasheet gives them for the CI run of commit e65f59c, at its printed precision, and the rest were not compared. ``signoff sim`` of the same point afterwards read −1.235%, as in the CI run of commit e65f59c, and its output equals the failing run's point for point up to 93.555 µs, the third rising clock edge after EN, where bias_en, rng_b, boost and chop rise together. There the two first part, by less than 1 fA, and the failing run then settles as if rng_b had stayed low. Three repeats of the failing run's own deck started together outside signoff, agreed with each other in every printed digit, and 48 repeats of its first 0.25 ms, 16 at once on the 8 cores, gave the same output at time zero and at 0.25 ms in every copy. So one run out of about 300 took another path from the same circuit and stimulus at a logic edge, and no repeat has shown it again. The cause is not found. The suspect is the hand-over between ngspice and the Icarus simulation that d_cosim runs in a thread of its own (in the public source of ngspice's Icarus shim, read here but not matched to the installed build, each side waits on a condition variable without a predicate): rng_b changes only once in a range B run, so an output event lost at that edge is never sent again. No bench changed (pending key nondeterministic_run).
 
 Crossings
 ---------
