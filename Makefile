@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 MAIN_AT := --at vrms=0.1 --at fin=50e3 --at rng=0
 
-.PHONY: all logic flow layout schematics netlists bench dcmatch crossings model-params model-sweeps test test-scripts signoff clean
+.PHONY: all logic flow layout tap-nwell schematics netlists bench dcmatch crossings model-params model-sweeps test test-scripts signoff clean
 
 all: logic layout netlists
 
@@ -26,6 +26,12 @@ layout: build/layout/rms_sqdiv.gds
 build/layout/rms_sqdiv.gds: layout/rms_sqdiv.py
 	mkdir -p build/layout
 	$(KLAYOUT_PYTHON) layout/rms_sqdiv.py $@
+
+# run the kit's rule difftap.11 (p+ tap to n-well) on the drawn core, since signoff's DRC deck does not hold it
+tap-nwell: build/layout/rms_sqdiv.gds
+	rm -f build/layout/tap_nwell.lyrdb
+	klayout -b -r layout/tap_nwell.drc -rd input=$(abspath $<) -rd report=$(abspath build/layout/tap_nwell.lyrdb)
+	@test -s build/layout/tap_nwell.lyrdb || { echo "tap-nwell: no report was written"; exit 1; }
 
 # render the layout picture of the datasheet
 doc/rms_sqdiv_layout.png: build/layout/rms_sqdiv.gds layout/plot_layout.py
@@ -95,8 +101,8 @@ model-params: logic layout netlists
 model-sweeps:
 	$(PYTHON) tools/model_sweeps.py $(MODEL_PARAMS)
 
-# run the script tests, then sign off every configuration
-test: test-scripts signoff
+# run the script tests and the drawn core's p+ tap rule, then sign off every configuration
+test: test-scripts tap-nwell signoff
 
 test-scripts:
 	$(PYTHON) tests/test_rms_error.py

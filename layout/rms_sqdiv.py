@@ -277,7 +277,8 @@ def islands(sheet, route, name, x0, y0, holes, below, above, gap=3.0):
     sheet.box("dnwell", x1 - 2, y1 - 2, x2 + 2, y2 + 2)
     well = db.Region(db.DBox(x1 - 3, y1 - 3, x2 + 3, y2 + 3).to_itype(0.001))
     for box in boxes:
-        well -= db.Region(db.DBox(*box).to_itype(0.001))
+        # each hole clears its p+ tap ring by 0.2 um, over the kit's 0.13 um from p+ tap to n-well (difftap.11)
+        well -= db.Region(db.DBox(*box).enlarged(0.2, 0.2).to_itype(0.001))
     sheet.cell.shapes(sheet.index["nwell"]).insert(well)
     strap = ring(sheet, x1 - 2.6, y1 - 2.6, x2 + 2.6, y2 + 2.6, "n")
     route.drop(strap, y1 - 2.5, "VDD", tracks["VDD"])
