@@ -339,7 +339,7 @@ The logic's own testbench (rtl/rms_ctrl_tb.sv) runs rms_ctrl beside the model's 
 The drawn core
 --------------
 
-The squarer/divider is drawn by layout/rms_sqdiv.py and checked on its own by ``signoff run signoff/rms_sqdiv.toml``, which in the CI run of commit afd6cf1 ended SIGNOFF PASS: no error in the kit's KLayout DRC deck or in Magic's full rules, an LVS match with the netlist of its schematic xschem/rms_sqdiv.sch, a planted layout slip caught, and the law of the extracted core within its ±2.5% at every corner (−1.14% at slow_cold and a tenth of full scale, +1.10% at fast_hot and full scale). It measures 362 × 737 µm, 266,511 µm², and carries 15.4 pF of extracted wiring capacitance, most of it between the supplies. The two loops are interdigitated in common centroid with dummies at the array ends, the four PMOS mirror units and the reversal halves share their centroids, the IFB array's 12, 17 and 1 units are interleaved, every matched group sits in its own tap ring, and M1 and M4 sit in isolated p-wells over deep n-well. Its large devices are drawn with few, tall gates (three gates of 96.7 µm for each 290/8 mirror unit), since every drawn gate is one more device in each whole-detector simulation.
+The squarer/divider is drawn by layout/rms_sqdiv.py and checked on its own by ``signoff run signoff/rms_sqdiv.toml``, which on commit b3ba9a9 (run outside CI) ended SIGNOFF PASS: no error in the kit's KLayout deck sky130A_mr.drc or in Magic's full rules, an LVS match with the netlist of its schematic xschem/rms_sqdiv.sch, a planted layout slip caught, and the law of the extracted core within its ±2.5% at every corner (−1.14% at slow_cold and a tenth of full scale, +1.10% at fast_hot and full scale). sky130A_mr.drc does not hold the kit's rule difftap.11, a p+ tap at least 0.13 µm from n-well, and Magic's full rules are not relied on for it, so ``make test`` runs that rule on its own (layout/tap_nwell.drc, ``make tap-nwell``); it found no marker on the same commit. CI runs no other rule of the kit's full KLayout deck (sky130A.lydrc with its front-end rules on). One run of that deck on the same commit, outside CI, marked no difftap.11 but 86 licon.12, which the deck tests as any part of a transistor's diffusion, its channel included, wider than 5.7 µm, and two each of m3.3ab and m4.5ab, at the joins of the MIM capacitors' plates with their narrow met3 and met4 leads; these markers were not examined further. The core measures 362 × 737 µm, 266,511 µm², and carries 15.4 pF of extracted wiring capacitance, most of it between the supplies. The two loops are interdigitated in common centroid with dummies at the array ends, the four PMOS mirror units and the reversal halves share their centroids, the IFB array's 12, 17 and 1 units are interleaved, every matched group sits in its own tap ring, and M1 and M4 sit in isolated p-wells over deep n-well. Its large devices are drawn with few, tall gates (three gates of 96.7 µm for each 290/8 mirror unit), since every drawn gate is one more device in each whole-detector simulation.
 
 .. image:: rms_sqdiv_layout.png
 
@@ -348,7 +348,7 @@ The picture is rendered from the GDS that ``make layout`` writes (``make doc/rms
 Verification
 ------------
 
-``bash .ci/run`` installs what it needs and runs ``make test``: the RMS error script's own tests, then ``signoff run`` on every configuration in signoff/. The detector's configuration runs every row above and the project's block rows on 8 cores, at the three corners and with 20 fixed-seed mismatch samples at tt for each mismatch row. Its command benches run the model bench at each corner, the logic's testbench and reset test in Icarus, and the OpenROAD flow. It plants three faults, each a patch on a copy of the project: a replica array one unit short, in schematic and drawing alike, which the typical RMS error row must catch; C_int drawn at half its size, which the averager's time-constant row must catch (the model follows it, and a model run on the patched copy outside CI read 3.53% ripple at 10 kHz against 1.78%); and READY one cycle late, which the logic's testbench must catch. The drawn core's configuration runs DRC, LVS, extraction and its law row, and plants an IFB unit drawn into the I_R array, which LVS must catch.
+``bash .ci/run`` installs what it needs and runs ``make test``: the RMS error script's own tests and the drawn core's p+ tap rule (difftap.11), then ``signoff run`` on every configuration in signoff/. The detector's configuration runs every row above and the project's block rows on 8 cores, at the three corners and with 20 fixed-seed mismatch samples at tt for each mismatch row. Its command benches run the model bench at each corner, the logic's testbench and reset test in Icarus, and the OpenROAD flow. It plants three faults, each a patch on a copy of the project: a replica array one unit short, in schematic and drawing alike, which the typical RMS error row must catch; C_int drawn at half its size, which the averager's time-constant row must catch (the model follows it, and a model run on the patched copy outside CI read 3.53% ripple at 10 kHz against 1.78%); and READY one cycle late, which the logic's testbench must catch. The drawn core's configuration runs DRC, LVS, extraction and its law row, and plants an IFB unit drawn into the I_R array, which LVS must catch.
 
 The CI run of commit e65f59c took 45 minutes (2,685 s) on 8 cores, against the 30 minutes aimed at, and its simulations 328 minutes of one core. The detector's configuration ended SIGNOFF OPEN, every failing item being on the pending list, and the drawn core's SIGNOFF PASS. Under ``taskset -c 0,1``, as on a 2-core machine, the same CI had not finished after its 120 minutes, with 42 of its 59 RMS error runs done, and would take about 180 minutes in all (Design notes, CI time). The table gives the time of each bench, read from the file times of its run folders (tools/cpu_table.py), which signoff runs eight at a time. The whole-detector benches run on KLU with a largest step of one fiftieth of the input period, and the model bench takes its block tables in about half a minute at each corner (Design notes, CI time). Every RMS error run also prints drift_pct, its reading less that of the same window one beat period of the chop and the ripple earlier; in this run it reached 0.18 point at 30 mV and 0.28 point in one mismatch sample, so the readings at low levels still move by a few tenths of a point at 2.4 ms. The CI run of commit c130c86 took 63 minutes on 8 cores and about 480 minutes of one core. The noise bench has no row and was not run in CI. What was not run at all is listed on signoff/pending under unrun_checks.
 

@@ -1120,7 +1120,7 @@ Floorplan
 
 The groups are stacked in one column, each in its own tap ring. From the bottom they are the PMOS bias diode, floor stack and switches, the NMOS bias and switches with the ncs follower and the pcs diode, the two 30 × 30 µm MIM capacitors that hold ncs and pcs, the IFB array, the reversal mirror, the loop array, the deep n-well row with M1a, M1b and M4, the NMOS switches of the mirror cascodes, the loop mirrors with their cascodes and the PMOS switches of those cascodes, and the Ib source. Each row drops its sources and drains on met1 to met2 tracks under it and raises its gates to met2 tracks over it. Every net has a met3 trunk at the left edge, and the ports are labelled on their trunks.
 
-Every row has a tap strip under it and one over its gates. Rows taller than 20 µm also have a strip in each gap, so no diffusion is more than 15 µm from a tap. M1a and M1b are drawn as halves of 32/17 and M4 as halves of 34/17, each half in its own p-well over one deep n-well, with its tap ring at its source.
+Every row has a tap strip under it and one over its gates. Rows taller than 20 µm also have a strip in each gap, so no diffusion is more than 15 µm from a tap. M1a and M1b are drawn as halves of 32/17 and M4 as halves of 34/17, each half in its own p-well over one deep n-well, with its tap ring at its source. Each p-well's hole in the n-well clears its ring by 0.2 µm, over the 0.13 µm that the kit's difftap.11 asks between p+ tap and n-well.
 
 .. list-table::
    :header-rows: 1
@@ -1219,6 +1219,9 @@ Steered gates coupled to each other
 
 Latch-up reach lost over a tall gate channel
    With 13 gate tracks over the cascode row, the top of its 19.3 µm fingers was again more than 15 µm from a tap (LU.3, 185 markers). The tap strip over every row's gates mended it without adding area.
+
+P+ tap rings on the n-well's edge
+   Each isolated p-well of the deep n-well row was cut out of the n-well at the outer edge of its tap ring, so the ring's p+ tap lay on the n-well's edge, against the 0.13 µm of the kit's difftap.11: 24 markers from the kit's full KLayout deck (sky130A.lydrc with its front-end rules on), on commit b88c6dc. The deck that signoff runs, sky130A_mr.drc, does not hold the rule, and signoff's Magic run did not flag it. Each hole is now the ring's box grown by 0.2 µm (commit b3ba9a9), and ``make test`` runs the rule on its own (``make tap-nwell``, layout/tap_nwell.drc), which found the 24 markers on the old drawing and none on the new.
 
 Fewer gates in the drawn core
    The first drawing had 528 transistors in its extracted netlist, one for each gate, against 151 devices in the schematic: each 290/8 mirror unit had 15 gates, and the cascodes 8 or 12. ngspice evaluates each extracted gate as a kit device of its own, and the whole-detector runs spent most of their time there (Runs too slow for CI's two hours, under Whole detector). The mirror units now have three gates of 96.7 µm in two rows of eight, the mirror and reversal cascodes four gates, the reversal units two, the loop cascodes one and the Ib source's cascode four, and the dummies match the new gate widths: the extracted netlist has 254 transistors. Every ratio, area and centroid is the same, so the law did not move: ``signoff run signoff/rms_sqdiv.toml`` on the redrawn core (commit a808e93) ended SIGNOFF PASS, no DRC error, LVS match, the slip caught, and the law −0.60% and +1.04% (tt), −1.14% and +0.73% (slow_cold), −0.59% and +1.10% (fast_hot) at a tenth and full scale, within 0.01 point of the first drawing. The taller gates cost height: the core grew from 362 × 641 µm to 362 × 737 µm (266,511 µm²), and its wiring capacitance fell from 16.9 to 15.4 pF.

@@ -46,7 +46,7 @@ The figures below come from the CI run `bash .ci/run` on a clean clone of commit
 | Setup and hold slack at the slow and fast corners, 5% derate | ≥ 0 | 0.159 ns (hold, fast) | | met |
 | Squarer law of the drawn core, extracted (signoff/rms_sqdiv.toml), a tenth and full scale | ±2.5% | −1.14% | slow_cold | met |
 
-The drawn core has no DRC error, matches its schematic in LVS, and measures 266,511 µm², from `signoff run signoff/rms_sqdiv.toml` in the same CI run, which ended SIGNOFF PASS. The detector's configuration ended SIGNOFF OPEN, every failing item being on the pending list, and its three planted faults were caught: a replica array one unit short, an integrating capacitor drawn at half its size, which fails the averager's time-constant row (a model run on the patched copy, outside CI, read 3.53% ripple at 10 kHz against 1.78%), and a READY count one cycle late in the logic. The mismatch spread is an estimate from 20 samples, and it moves with the instance order of the netlists: the CI run of commit a808e93, on the same circuits written as hand-made SPICE, read −1.00% to +2.53%, and the CI run of commit e4b297d, before the core was redrawn with fewer gates, −2.54% to +4.19%. The RMS error script now squares the input as a cubic between the simulator's points, which lowered every reading by about 0.03 point against the runs before commit e65f59c (doc/design_notes.rst, CI time). The wider figures are the ones to design against (datasheet, Known limits of this release). The project's own rows (block benches, loop margins, power-down, start-up peak, range change, the 100 kHz rows and block mismatch) are in the same run's table, build/signoff/arlen_rms/spec/table.md, and the datasheet sums them up. Every row that is missed, and every part not built yet, is on signoff/pending with its reason and best figure.
+In the same CI run `signoff run signoff/rms_sqdiv.toml` found no error in the drawn core with the kit's KLayout deck sky130A_mr.drc and Magic's full rules, an LVS match with its schematic and an area of 266,511 µm², and ended SIGNOFF PASS. That deck does not hold the kit's rule difftap.11 (a p+ tap at least 0.13 µm from n-well), so `make test` runs it on its own (`make tap-nwell`), and it finds no marker in the core from commit b3ba9a9 on; the datasheet (The drawn core) says what the kit's full KLayout deck marked outside CI. The detector's configuration ended SIGNOFF OPEN, every failing item being on the pending list, and its three planted faults were caught: a replica array one unit short, an integrating capacitor drawn at half its size, which fails the averager's time-constant row (a model run on the patched copy, outside CI, read 3.53% ripple at 10 kHz against 1.78%), and a READY count one cycle late in the logic. The mismatch spread is an estimate from 20 samples, and it moves with the instance order of the netlists: the CI run of commit a808e93, on the same circuits written as hand-made SPICE, read −1.00% to +2.53%, and the CI run of commit e4b297d, before the core was redrawn with fewer gates, −2.54% to +4.19%. The RMS error script now squares the input as a cubic between the simulator's points, which lowered every reading by about 0.03 point against the runs before commit e65f59c (doc/design_notes.rst, CI time). The wider figures are the ones to design against (datasheet, Known limits of this release). The project's own rows (block benches, loop margins, power-down, start-up peak, range change, the 100 kHz rows and block mismatch) are in the same run's table, build/signoff/arlen_rms/spec/table.md, and the datasheet sums them up. Every row that is missed, and every part not built yet, is on signoff/pending with its reason and best figure.
 
 ## Using it
 
@@ -56,7 +56,7 @@ Run the main bench (RMS error at the typical corner, 100 mV rms, 50 kHz, range A
 
     make bench
 
-Run the tests (the RMS error script's own tests, then `signoff run` on every configuration in signoff/):
+Run the tests (the RMS error script's own tests and the drawn core's p+ tap rule, then `signoff run` on every configuration in signoff/):
 
     make test
 
@@ -85,7 +85,7 @@ Their results, with the commands and the commits they ran on, are in doc/design_
 | rtl/ | rms_ctrl.sv, the control logic, its self-checking testbench around the model and its reset test |
 | flow/ | The one-script OpenROAD flow of rms_ctrl on sky130_fd_sc_hd, with its configuration, constraints and timing script |
 | model/ | The real-number model, the testbench of its runs, the block decks and script that take its parameters, the model bench, and the typical parameter file |
-| layout/ | rms_sqdiv.py, which draws the squarer/divider core on klayout.db (`make layout` writes build/layout/rms_sqdiv.gds), and plot_layout.py, which renders its picture |
+| layout/ | rms_sqdiv.py, which draws the squarer/divider core on klayout.db (`make layout` writes build/layout/rms_sqdiv.gds), tap_nwell.drc, which runs the kit's rule difftap.11 on it (`make tap-nwell`), and plot_layout.py, which renders its picture |
 | tools/ | rms_error.py, which computes the RMS error of a transient run (`--stop` reads an earlier window of the same run); cpu_table.py, the CPU time of a finished signoff run, bench by bench; dcmatch.py, the per-device mismatch run of `make dcmatch`; run_logic.sh, which runs the logic's testbenches in Icarus; model_sweeps.py, the model's long records; plot_datasheet.py and plot_model.py, the datasheet's plots |
 | tests/ | Tests of the script, their cases, and the planted faults |
 | signoff/ | The detector's configuration (arlen_rms.toml), the drawn core's (rms_sqdiv.toml), the copies of the locked limits, and the pending list |
