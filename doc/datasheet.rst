@@ -339,7 +339,7 @@ The logic's own testbench (rtl/rms_ctrl_tb.sv) runs rms_ctrl beside the model's 
 The drawn core
 --------------
 
-The squarer/divider is drawn by layout/rms_sqdiv.py and checked on its own by ``signoff run signoff/rms_sqdiv.toml``, which on commit b3ba9a9 (run outside CI) ended SIGNOFF PASS: no error in the kit's KLayout deck sky130A_mr.drc or in Magic's full rules, an LVS match with the netlist of its schematic xschem/rms_sqdiv.sch, a planted layout slip caught, and the law of the extracted core within its ±2.5% at every corner (−1.14% at slow_cold and a tenth of full scale, +1.10% at fast_hot and full scale). sky130A_mr.drc does not hold the kit's rule difftap.11, a p+ tap at least 0.13 µm from n-well, and Magic's full rules are not relied on for it, so ``make test`` runs that rule on its own (layout/tap_nwell.drc, ``make tap-nwell``); it found no marker on the same commit. CI runs no other rule of the kit's full KLayout deck (sky130A.lydrc with its front-end rules on). One run of that deck on the same commit, outside CI, marked no difftap.11 but 86 licon.12, which the deck tests as any part of a transistor's diffusion, its channel included, wider than 5.7 µm, and two each of m3.3ab and m4.5ab, at the joins of the MIM capacitors' plates with their narrow met3 and met4 leads; these markers were not examined further. The core measures 362 × 737 µm, 266,511 µm², and carries 15.4 pF of extracted wiring capacitance, most of it between the supplies. The two loops are interdigitated in common centroid with dummies at the array ends, the four PMOS mirror units and the reversal halves share their centroids, the IFB array's 12, 17 and 1 units are interleaved, every matched group sits in its own tap ring, and M1 and M4 sit in isolated p-wells over deep n-well. Its large devices are drawn with few, tall gates (three gates of 96.7 µm for each 290/8 mirror unit), since every drawn gate is one more device in each whole-detector simulation.
+The squarer/divider is drawn by layout/rms_sqdiv.py and checked on its own by ``signoff run signoff/rms_sqdiv.toml``, which on commit b3ba9a9 (run outside CI) ended SIGNOFF PASS: no error in the kit's KLayout deck sky130A_mr.drc or in Magic's full rules, an LVS match with the netlist of its schematic xschem/rms_sqdiv.sch, a planted layout slip caught, and the law of the extracted core within its ±2.5% at every corner (−1.14% at slow_cold and a tenth of full scale, +1.10% at fast_hot and full scale). The law bench (benches/rms_sqdiv_law.sp) averages ten chop periods, 0.61 ms, which at 50 kHz is 1.04 periods of the beat described under Operation, not a whole number, so these figures hold part of the wobble at that beat. sky130A_mr.drc does not hold the kit's rule difftap.11, a p+ tap at least 0.13 µm from n-well, and Magic's full rules are not relied on for it, so ``make test`` runs that rule on its own (layout/tap_nwell.drc, ``make tap-nwell``); it found no marker on the same commit. CI runs no other rule of the kit's full KLayout deck (sky130A.lydrc with its front-end rules on). One run of that deck on the same commit, outside CI, marked no difftap.11 but 86 licon.12, which the deck tests as any part of a transistor's diffusion, its channel included, wider than 5.7 µm, and two each of m3.3ab and m4.5ab, at the joins of the MIM capacitors' plates with their narrow met3 and met4 leads; these markers were not examined further. In the same run of commit b3ba9a9 the core measures 362 × 737 µm, 266,511 µm², and carries 15.4 pF of extracted wiring capacitance, most of it between the supplies. The two loops are interdigitated in common centroid with dummies at the array ends, the four PMOS mirror units and the reversal halves share their centroids, the IFB array's 12, 17 and 1 units are interleaved, every matched group sits in its own tap ring, and M1 and M4 sit in isolated p-wells over deep n-well. Its large devices are drawn with few, tall gates (three gates of 96.7 µm for each 290/8 mirror unit), since every drawn gate is one more device in each whole-detector simulation.
 
 .. image:: rms_sqdiv_layout.png
 
