@@ -8,12 +8,13 @@ MAIN_AT := --at vrms=0.1 --at fin=50e3 --at rng=0
 
 all: logic layout netlists
 
-# compile the control logic for ngspice's d_cosim
-logic: build/rms_ctrl.vvp
+# synthesise the control logic to gates and write them as XSPICE models for the transistor benches
+logic: build/logic/rms_ctrl.spice
 
-build/rms_ctrl.vvp: rtl/rms_ctrl.sv
-	mkdir -p build
-	iverilog -g2012 -o $@ $<
+build/logic/rms_ctrl.spice: rtl/rms_ctrl.sv tools/rms_ctrl_gates.ys tools/xspice_logic.py
+	mkdir -p build/logic
+	yosys -q -l build/logic/rms_ctrl_gates.log tools/rms_ctrl_gates.ys
+	$(PYTHON) tools/xspice_logic.py build/logic/rms_ctrl_gates.json rms_ctrl $@
 
 # place and route the control logic on sky130hd and time it at the slow and fast corners
 flow:

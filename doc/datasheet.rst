@@ -334,6 +334,8 @@ rms_ctrl is placed and routed on sky130_fd_sc_hd by the stock OpenROAD flow (``m
 
 Setup slack is large because of the slow clock, so the hold slack at the fast corner is the figure that limits the block.
 
+In the transistor benches rms_ctrl runs as its gates in ngspice's event simulator: ``make logic`` synthesises it with Yosys to 17 flip-flops and 54 two-input gates and inverters, and tools/xspice_logic.py writes them as XSPICE models with delays near those of sky130_fd_sc_hd (build/logic/rms_ctrl.spice). Bridges join them to the kit buffers that drive the analog nets.
+
 The logic's own testbench (rtl/rms_ctrl_tb.sv) runs rms_ctrl beside the model's rms_afe_model and checks the sequence above, chop, EN low, an asynchronous reset in the middle of a sequence, and the model's output within 2% of its final value when READY rises (−0.26% after enable on range A, +0.24% after a change to range B). It reported no failure in the same run, and the reset test (rtl/rms_ctrl_reset_tb.sv) found no output at X or Z after reset.
 
 The drawn core

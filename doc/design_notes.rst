@@ -1014,7 +1014,7 @@ DC-match contributions
 Control logic
 ~~~~~~~~~~~~~
 
-rms_ctrl drives one more output for the chopped squarer. While bias_en is high, chop toggles on every rising edge of CLK, so it is a registered square wave at 16.384 kHz with equal phases. It is cleared by reset and, through bias_en, by EN low. It rises at the same clock edge as bias_en, so the squarer powers up in the phase with chop high. In arlen_rms the output leaves d_cosim like the others and reaches the analog net chop through a sky130_fd_sc_hd__buf_2, and chopb comes from a sky130_fd_sc_hd__inv_2 driven by chop. Each net carries a 40 fF wire-load estimate.
+rms_ctrl drives one more output for the chopped squarer. While bias_en is high, chop toggles on every rising edge of CLK, so it is a registered square wave at 16.384 kHz with equal phases. It is cleared by reset and, through bias_en, by EN low. It rises at the same clock edge as bias_en, so the squarer powers up in the phase with chop high. In arlen_rms the output leaves the logic like the others and reaches the analog net chop through a sky130_fd_sc_hd__buf_2, and chopb comes from a sky130_fd_sc_hd__inv_2 driven by chop. Each net carries a 40 fF wire-load estimate.
 
 .. list-table::
    :header-rows: 1
@@ -1032,6 +1032,8 @@ rms_ctrl drives one more output for the chopped squarer. While bias_en is high, 
 The AC benches hold chop high through the same kit cells, since the logic does not act in an AC analysis.
 
 The testbench rtl/rms_ctrl_tb.sv runs rms_ctrl beside the model's rms_afe_model in Icarus, with the typical parameters of model/params/tt.txt, and counts failed checks: the enable sequence (bias_en, boost and chop at the third rising edge after EN, two synchroniser stages and the output register), boost for 32 cycles, READY 131 cycles after bias_en, the repeat on a range change both ways, chop with equal phases on every rising edge while bias_en is high, EN low clearing every output, an asynchronous reset in the middle of a sequence, and the model's output within 2% of its final value when READY rises (−0.26% after enable on range A, +0.24% after a change to B). rtl/rms_ctrl_reset_tb.sv counts outputs at X or Z after reset, with inputs driven and with EN, RANGE and the clock starting at X. The planted slip tests/faults/ready_one_cycle_late.patch compares the count register in place of its next value, and the bench then reports nine failures.
+
+In the transistor benches rms_ctrl runs as gates in ngspice's own event simulator. ``make logic`` synthesises rtl/rms_ctrl.sv with Yosys (tools/rms_ctrl_gates.ys) to 17 D flip-flops with an asynchronous reset and 54 two-input gates and inverters, and tools/xspice_logic.py writes each as an XSPICE model (d_dff, d_and, d_nand and the like) in build/logic/rms_ctrl.spice, with delays near those of sky130_fd_sc_hd at the typical corner: 0.3 ns from the clock and 0.35 ns from the reset to a flip-flop's output, 0.04 to 0.15 ns through a gate. arlen_rms.sch includes that netlist, and adc_bridge and dac_bridge instances join it to the kit buffers as before. The architecture has rms_ctrl run as d_cosim on Icarus; the project left that because of the failure below (A range B run that read like range A).
 
 flow/run_flow.sh takes rms_ctrl through the stock OpenROAD flow on sky130_fd_sc_hd with the slow (ss, 100 °C, 1.60 V) and fast (ff, −40 °C, 1.95 V) libraries, then times the routed design one corner at a time with its extracted parasitics and a 5% derate. Hold repair added buffers on rst_n and en. The datasheet gives the figures.
 
@@ -1444,7 +1446,7 @@ Timing of the closing CI
    ``bash .ci/run`` on a clean clone of commit e65f59c, with ../shared beside it, an empty HOME and nothing else running, took 44.8 minutes (2,685 s) on 8 cores, against 63 minutes for commit c130c86 and the 30 minutes aimed at. The detector's configuration ended SIGNOFF OPEN with the lock PASS, 76 of 80 spec items and its three planted faults, and the drawn core's SIGNOFF PASS. The simulations took 328 minutes of one core. ``taskset -c 0,1 bash .ci/run`` on another clean clone of the same commit, with an empty HOME and nothing else running, was stopped by CI's 120-minute limit (``timeout 7200``) before it finished. By then it had finished 42 of the 59 RMS error runs, the three range-change, supply-ripple and power-up runs, the five model runs, both supply-current runs, the logic's bench, reset test and flow, and the CMFB loop's six runs, 235 minutes of one core in 118 minutes. Not reached were the last 17 RMS error runs, the power-down runs, every block bench but the CMFB loop, the planted faults and the drawn core's configuration, about 120 minutes of one core on the 8-core run's figures, so the whole run would take about 180 minutes on two cores against about 330 for commit c130c86 and the 70 minutes allowed. On two cores an RMS error run took 2.9 minutes on average and 5.0 at most, a range-change run up to 15.0 minutes, supply ripple 7.3, power-up 6.7 and a model run 5.0, so every bench's time-out leaves at least half again its slowest run (range_change 40 minutes, the others 20 or 30).
 
 A range B run that read like range A
-   ``bash .ci/run`` on a clean clone of commit 4be4d23 (documents only, on e65f59c's circuits and benches), with an empty HOME on 8 cores, ended SIGNOFF FAIL in 53 minutes (3,209 s) on one item: rms_err_b30m_100k read +202.6% at fast_hot (30 mV rms, 100 kHz, range B, over rms_error's 2.4 to 2.8 ms, 40 input periods and 1.36 beat periods). Its output settled at 1.070 µA against 0.354 µA, three times the range B value, as range A would give. The RMS error, supply-shift, CMFB, power-up, supply-current, model and logic figures that lead the run's values file read as the datasheet gives them for the CI run of commit e65f59c, at its printed precision, and the rest were not compared. ``signoff sim`` of the same point afterwards read −1.235%, as in the CI run of commit e65f59c, and its output equals the failing run's point for point up to 93.555 µs, the third rising clock edge after EN, where bias_en, rng_b, boost and chop rise together. There the two first part, by less than 1 fA, and the failing run then settles as if rng_b had stayed low. Three repeats of the failing run's own deck started together outside signoff, agreed with each other in every printed digit, and 48 repeats of its first 0.25 ms, 16 at once on the 8 cores, gave the same output at time zero and at 0.25 ms in every copy. So one run out of about 300 took another path from the same circuit and stimulus at a logic edge, and no repeat has shown it again. The cause is not found. The suspect is the hand-over between ngspice and the Icarus simulation that d_cosim runs in a thread of its own (in the public source of ngspice's Icarus shim, read here but not matched to the installed build, each side waits on a condition variable without a predicate): rng_b changes only once in a range B run, so an output event lost at that edge is never sent again. No bench changed (pending key nondeterministic_run).
+   Two CI runs each had one RMS error run of range B that read like range A: rms_err_b30m_100k (30 mV rms, 100 kHz) read +202.6% at fast_hot in ``bash .ci/run`` on a clean clone of commit 4be4d23, and +200.75% at slow_cold in the CI run of commit 956dcd4, where ``signoff sim`` of the same points read −1.235% and −0.600%. The output settled at three times the range B value: rng_b never rose, while bias_en, boost and chop did. Cause: ngspice's d_cosim, which then ran rms_ctrl in Icarus, keeps the last values of its outputs in event state that it allocates after that of its inputs, and ngspice grows that block with realloc and never clears the added part. When an output's first change is a rise and its slot happens to hold ONE, d_cosim sees no change and never sends it. rng_b changes once in a range B run, so it stayed low for the whole run. What the slot holds follows the heap's history, which changes with the run folder and the file names that signoff gives, so a repeat in another folder read right. This was read in ngspice's public source of d_cosim and of its allocator, not matched line by line to the installed build, and shown on a deck of the logic alone (rms_ctrl through d_cosim between the bridges, range B from time zero, 0.2 ms): 20,000 runs as it stood all raised rng_b; with a realloc wrapper that leaves ONE in the second output slot of the grown block, rng_b stayed low while bias_en rose, the failing runs' pattern, and with ONE in every slot no output rose. Fix: the benches run rms_ctrl as its Yosys gates in XSPICE models (Control logic, above), whose flip-flops write every state of theirs at time zero. The same deck with the gates raised rng_b in 20,000 runs and under 12 settings of glibc's ``MALLOC_PERTURB_``, which fills fresh memory with another byte each time. Over 20 ms with enable, a range change each way, EN low and high again, the gates gave the same edges as d_cosim on all five outputs (3, 5, 10, 5 and 620 edges), less than 1 ns apart. On the whole detector, at tt, 100 mV rms, 50 kHz, range A, the gates read 1.12453% in 241 s against 1.12573% in 252 s for d_cosim, the two started together; at slow_cold, 30 mV rms, 100 kHz, range B, −0.675% against −0.600% (``signoff sim``, one run each).
 
 Crossings
 ---------

@@ -38,7 +38,7 @@ N 380 320 350 320 {lab=RST_N}
 C {lab_pin.sym} 350 320 0 0 {name=l7 lab=RST_N}
 N 460 320 490 320 {lab=rst_buf}
 C {lab_pin.sym} 490 320 0 1 {name=l8 lab=rst_buf}
-T {Control logic in Icarus} 700 0 0 0 0.4 0.4 {layer=4}
+T {Control logic, synthesised to XSPICE gates} 700 0 0 0 0.4 0.4 {layer=4}
 C {adc_bridge4.sym} 820 160 0 0 {name=Ain model=to_logic}
 N 740 130 710 130 {lab=clk_buf}
 C {lab_pin.sym} 710 130 0 0 {name=l9 lab=clk_buf}
@@ -56,7 +56,7 @@ N 900 170 930 170 {lab=en_d}
 C {lab_pin.sym} 930 170 0 1 {name=l15 lab=en_d}
 N 900 190 930 190 {lab=range_d}
 C {lab_pin.sym} 930 190 0 1 {name=l16 lab=range_d}
-C {rms_ctrl.sym} 1150 160 0 0 {name=Actrl model=rms_ctrl_logic}
+C {rms_ctrl.sym} 1150 160 0 0 {name=Xctrl}
 N 1050 120 1020 120 {lab=clk_d}
 C {lab_pin.sym} 1020 120 0 0 {name=l17 lab=clk_d}
 N 1050 140 1020 140 {lab=rst_d}
@@ -97,7 +97,7 @@ C {lab_pin.sym} 1590 180 0 1 {name=l34 lab=ready_l}
 N 1560 200 1590 200 {lab=chop_l}
 C {lab_pin.sym} 1590 200 0 1 {name=l35 lab=chop_l}
 C {code_shown.sym} 700 380 0 0 {name=models only_toplevel=false value=".model to_logic adc_bridge(in_low=0.6 in_high=1.0 rise_delay=100p fall_delay=100p)
-.model rms_ctrl_logic d_cosim simulation=\\"ivlng\\" sim_args=[\\"$ROOT/build/rms_ctrl.vvp\\"]
+.include $ROOT/build/logic/rms_ctrl.spice
 .model from_logic dac_bridge(out_low=0 out_high=\{vdd\} t_rise=200p t_fall=200p)"}
 T {Drivers onto the analog nets} 1800 0 0 0 0.4 0.4 {layer=4}
 C {sky130_stdcells/buf_2.sym} 1920 80 0 0 {name=Xdrv_bias_en VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__}

@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=primitive
-format="@name [ @@clk @@rst_n @@en @@range ] [ @@bias_en @@rng_b @@boost @@ready @@chop ] @model"
-template="name=A1 model=rms_ctrl_logic"
+format="@name @@clk @@rst_n @@en @@range @@bias_en @@rng_b @@boost @@ready @@chop rms_ctrl"
+template="name=Xctrl"
 }
 V {}
 S {}
@@ -38,5 +38,5 @@ T {ready} 75 14 0 1 0.2 0.2 {}
 B 5 97.5 37.5 102.5 42.5 {name=chop dir=out}
 L 4 80 40 100 40 {}
 T {chop} 75 34 0 1 0.2 0.2 {}
-T {rms_ctrl (d_cosim)} -80 -98 0 0 0.25 0.25 {}
-T {@name  @model} -80 76 0 0 0.2 0.2 {}
+T {rms_ctrl (XSPICE gates)} -80 -98 0 0 0.25 0.25 {}
+T {@name} -80 76 0 0 0.2 0.2 {}

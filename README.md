@@ -17,7 +17,7 @@ INN -1k-->| servoed     |       | signal loop and DC |       | conveyor,   |    
           +-------------+       +--------------------+       +-------------+      +-------------+
                 ^ rng_b                  ^                         ^ boost               ^
 IBIAS --> rms_bias: 10 µA copies to every block, gated by bias_en ------------------------+
-CLK, RST_N, EN, RANGE --> rms_ctrl (SystemVerilog, Icarus in ngspice) --> bias_en, rng_b, boost, chop, READY
+CLK, RST_N, EN, RANGE --> rms_ctrl (SystemVerilog; its gates in ngspice) --> bias_en, rng_b, boost, chop, READY
 ```
 
 ## Results
@@ -50,7 +50,7 @@ In the same CI run `signoff run signoff/rms_sqdiv.toml` found no error in the dr
 
 ## Using it
 
-You need the tools of the design machine on your PATH: ngspice 45 with its d_cosim library for Icarus, Icarus Verilog, xschem 3.4 with the PDK's xschem library under $PDK_ROOT, Magic and Netgen (for the drawn core's checks), Yosys, OpenROAD, KLayout and the stock OpenROAD flow scripts under $FLOW_HOME (for the control logic's flow), Python 3 with NumPy, a Python with the klayout module (`PYTHON_EXE` if set, else `python3`; the layout script imports klayout.db), and `signoff`, the project's sign-off command, which the project needs and does not carry. Only a run of `signoff` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is on the list in signoff/pending, which is printed at the end of every CI run.
+You need the tools of the design machine on your PATH: ngspice 45 with XSPICE, Icarus Verilog, xschem 3.4 with the PDK's xschem library under $PDK_ROOT, Magic and Netgen (for the drawn core's checks), Yosys, OpenROAD, KLayout and the stock OpenROAD flow scripts under $FLOW_HOME (for the control logic's flow), Python 3 with NumPy, a Python with the klayout module (`PYTHON_EXE` if set, else `python3`; the layout script imports klayout.db), and `signoff`, the project's sign-off command, which the project needs and does not carry. Only a run of `signoff` that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is on the list in signoff/pending, which is printed at the end of every CI run.
 
 Run the main bench (RMS error at the typical corner, 100 mV rms, 50 kHz, range A):
 
@@ -60,7 +60,7 @@ Run the tests (the RMS error script's own tests and the drawn core's p+ tap rule
 
     make test
 
-Both commands build what they need: the control logic for ngspice's d_cosim, the drawn core's GDS (`make layout`, build/layout/rms_sqdiv.gds) and the netlists (`make netlists`). The schematics in xschem/ are the source of every block. `make netlists` writes one SPICE netlist per schematic to build/netlists/, each holding its own block's .subckt alone, since signoff supplies the leaf blocks and the benches include the levels rms_afe and arlen_rms. Three schematics hold regular arrays and are written by scripts beside them (gen_rms_sqdiv.py, gen_rms_avg.py, gen_rms_gref.py). After you change one of these scripts, write its schematic again with `make schematics` and commit both. You can open any schematic with `xschem --rcfile xschem/xschemrc xschem/rms_vi.sch`. `bash .ci/run` installs the packages as well, then runs `make test`.
+Both commands build what they need: the control logic as XSPICE gates for the transistor benches (`make logic`: Yosys synthesises rtl/rms_ctrl.sv and tools/xspice_logic.py writes build/logic/rms_ctrl.spice), the drawn core's GDS (`make layout`, build/layout/rms_sqdiv.gds) and the netlists (`make netlists`). The schematics in xschem/ are the source of every block. `make netlists` writes one SPICE netlist per schematic to build/netlists/, each holding its own block's .subckt alone, since signoff supplies the leaf blocks and the benches include the levels rms_afe and arlen_rms. Three schematics hold regular arrays and are written by scripts beside them (gen_rms_sqdiv.py, gen_rms_avg.py, gen_rms_gref.py). After you change one of these scripts, write its schematic again with `make schematics` and commit both. You can open any schematic with `xschem --rcfile xschem/xschemrc xschem/rms_vi.sch`. `bash .ci/run` installs the packages as well, then runs `make test`.
 
 Runs that CI does not make, for design work:
 
@@ -86,7 +86,7 @@ Their results, with the commands and the commits they ran on, are in doc/design_
 | flow/ | The one-script OpenROAD flow of rms_ctrl on sky130_fd_sc_hd, with its configuration, constraints and timing script |
 | model/ | The real-number model, the testbench of its runs, the block decks and script that take its parameters, the model bench, and the typical parameter file |
 | layout/ | rms_sqdiv.py, which draws the squarer/divider core on klayout.db (`make layout` writes build/layout/rms_sqdiv.gds), tap_nwell.drc, which runs the kit's rule difftap.11 on it (`make tap-nwell`), and plot_layout.py, which renders its picture |
-| tools/ | rms_error.py, which computes the RMS error of a transient run (`--stop` reads an earlier window of the same run); cpu_table.py, the CPU time of a finished signoff run, bench by bench; dcmatch.py, the per-device mismatch run of `make dcmatch`; run_logic.sh, which runs the logic's testbenches in Icarus; model_sweeps.py, the model's long records; plot_datasheet.py and plot_model.py, the datasheet's plots |
+| tools/ | rms_error.py, which computes the RMS error of a transient run (`--stop` reads an earlier window of the same run); cpu_table.py, the CPU time of a finished signoff run, bench by bench; dcmatch.py, the per-device mismatch run of `make dcmatch`; run_logic.sh, which runs the logic's testbenches in Icarus; rms_ctrl_gates.ys and xspice_logic.py, which turn rms_ctrl into the XSPICE gates of the transistor benches; model_sweeps.py, the model's long records; plot_datasheet.py and plot_model.py, the datasheet's plots |
 | tests/ | Tests of the script, their cases, and the planted faults |
 | signoff/ | The detector's configuration (arlen_rms.toml), the drawn core's (rms_sqdiv.toml), the copies of the locked limits, and the pending list |
 | doc/ | Datasheet, design notes, the design review table, the datasheet's plots, and the model's records in doc/model/ |
