@@ -1095,7 +1095,7 @@ model/arlen_rms.sv models rms_afe in real numbers and holds it beside rms_ctrl i
      - rms_gref, DC sweep of Iout from 4.6 µA down in steps of 50 nA, 10 nA below 0.5 µA, IOUT held at 0.9 V
      -
 
-The model reads the squarer's law from the table, so the error of pulses, which the DC replica does not cancel, follows from the same table as the sine's. Beyond |Iin| = 4.5·IFB the table's last segments are extended, since the loop's M1 is then off and I_SA follows |Iin|; the loop needs this to start from zero on pulses.
+The model reads the squarer's law from the table, so the error of pulses, which the DC replica does not cancel, follows from the same table as the sine's. Beyond \|Iin\| = 4.5·IFB the table's last segments are extended, since the loop's M1 is then off and I_SA follows \|Iin\|; the loop needs this to start from zero on pulses.
 
 The model bench (model/model_bench.py, the command bench model) takes the parameters at its corner and then runs the model and the transistors at 100 mV rms, 50 kHz, range A, both read by tools/rms_error.py over the same window. At tt (``signoff sim signoff/arlen_rms.toml model --corner tt --samples 0``, commit a540527) the transistors read +1.140% and the model +1.613%, so they agree within 0.49%. In the CI run of commit afd6cf1, on the twelve-row table, they agree within 0.48% at tt, 0.57% at slow_cold and 0.59% at fast_hot, where the model reads +1.59%, +0.84% and +2.08% and the transistors +1.14%, +0.31% and +1.52%. The model reads about 0.5 point high at every corner. The model reads 1.78% ripple at 10 kHz, half its peak-to-peak over the mean, against the 1.8% that 1/(4ωτ) gives.
 
@@ -1446,7 +1446,7 @@ Timing of the closing CI
    ``bash .ci/run`` on a clean clone of commit e65f59c, with ../shared beside it, an empty HOME and nothing else running, took 44.8 minutes (2,685 s) on 8 cores, against 63 minutes for commit c130c86 and the 30 minutes aimed at. The detector's configuration ended SIGNOFF OPEN with the lock PASS, 76 of 80 spec items and its three planted faults, and the drawn core's SIGNOFF PASS. The simulations took 328 minutes of one core. ``taskset -c 0,1 bash .ci/run`` on another clean clone of the same commit, with an empty HOME and nothing else running, was stopped by CI's 120-minute limit (``timeout 7200``) before it finished. By then it had finished 42 of the 59 RMS error runs, the three range-change, supply-ripple and power-up runs, the five model runs, both supply-current runs, the logic's bench, reset test and flow, and the CMFB loop's six runs, 235 minutes of one core in 118 minutes. Not reached were the last 17 RMS error runs, the power-down runs, every block bench but the CMFB loop, the planted faults and the drawn core's configuration, about 120 minutes of one core on the 8-core run's figures, so the whole run would take about 180 minutes on two cores against about 330 for commit c130c86 and the 70 minutes allowed. On two cores an RMS error run took 2.9 minutes on average and 5.0 at most, a range-change run up to 15.0 minutes, supply ripple 7.3, power-up 6.7 and a model run 5.0, so every bench's time-out leaves at least half again its slowest run (range_change 40 minutes, the others 20 or 30).
 
 A range B run that read like range A
-   Two CI runs each had one RMS error run of range B that read like range A: rms_err_b30m_100k (30 mV rms, 100 kHz) read +202.6% at fast_hot in ``bash .ci/run`` on a clean clone of commit 4be4d23, and +200.75% at slow_cold in the CI run of commit 956dcd4, where ``signoff sim`` of the same points read −1.235% and −0.600%. The output settled at three times the range B value: rng_b never rose, while bias_en, boost and chop did. Cause: ngspice's d_cosim, which then ran rms_ctrl in Icarus, keeps the last values of its outputs in event state that it allocates after that of its inputs, and ngspice grows that block with realloc and never clears the added part. When an output's first change is a rise and its slot happens to hold ONE, d_cosim sees no change and never sends it. rng_b changes once in a range B run, so it stayed low for the whole run. What the slot holds follows the heap's history, which changes with the run folder and the file names that signoff gives, so a repeat in another folder read right. This was read in ngspice's public source of d_cosim and of its allocator, not matched line by line to the installed build, and shown on a deck of the logic alone (rms_ctrl through d_cosim between the bridges, range B from time zero, 0.2 ms): 20,000 runs as it stood all raised rng_b; with a realloc wrapper that leaves ONE in the second output slot of the grown block, rng_b stayed low while bias_en rose, the failing runs' pattern, and with ONE in every slot no output rose. Fix: the benches run rms_ctrl as its Yosys gates in XSPICE models (Control logic, above), whose flip-flops write every state of theirs at time zero. The same deck with the gates raised rng_b in 20,000 runs and under 12 settings of glibc's ``MALLOC_PERTURB_``, which fills fresh memory with another byte each time. Over 20 ms with enable, a range change each way, EN low and high again, the gates gave the same edges as d_cosim on all five outputs (3, 5, 10, 5 and 620 edges), less than 1 ns apart. On the whole detector, at tt, 100 mV rms, 50 kHz, range A, the gates read 1.12453% in 241 s against 1.12573% in 252 s for d_cosim, the two started together; at slow_cold, 30 mV rms, 100 kHz, range B, −0.675% against −0.600% (``signoff sim``, one run each).
+   Two CI runs each had one RMS error run of range B that read like range A: rms_err_b30m_100k (30 mV rms, 100 kHz) read +202.6% at fast_hot in ``bash .ci/run`` on a clean clone of commit 4be4d23, and +200.75% at slow_cold in the CI run of commit 956dcd4, where ``signoff sim`` of the same points read −1.235% and −0.600%. The output settled at three times the range B value: rng_b never rose, while bias_en, boost and chop did. Cause: ngspice's d_cosim, which then ran rms_ctrl in Icarus, keeps the last values of its outputs in event state that it allocates after that of its inputs, and ngspice grows that block with realloc and never clears the added part. When an output's first change is a rise and its slot happens to hold ONE, d_cosim sees no change and never sends it. rng_b changes once in a range B run, so it stayed low for the whole run. What the slot holds follows the heap's history, which changes with the run folder and the file names that signoff gives, so a repeat in another folder read right. This was read in ngspice's public source of d_cosim and of its allocator, not matched line by line to the installed build, and shown on a deck of the logic alone (rms_ctrl through d_cosim between the bridges, range B from time zero, 0.2 ms): 20,000 runs as it stood all raised rng_b; with a realloc wrapper that leaves ONE in the second output slot of the grown block, rng_b stayed low while bias_en rose, the failing runs' pattern, and with ONE in every slot neither bias_en nor rng_b rose (the two outputs that the deck reads). Fix: the benches run rms_ctrl as its Yosys gates in XSPICE models (Control logic, above), whose flip-flops write every state of theirs at time zero. The same deck with the gates raised rng_b in 20,000 runs, and in one run under each of 11 values of glibc's ``MALLOC_PERTURB_``, which fills fresh memory with that byte. Over 20 ms with enable, a range change each way, EN low and high again, the gates gave the same edges as d_cosim on all five outputs (3, 5, 10, 5 and 620 edges), less than 1 ns apart. On the whole detector, at tt, 100 mV rms, 50 kHz, range A, the gates read 1.12453% in 241 s against 1.12573% in 252 s for d_cosim, the two started together; at slow_cold, 30 mV rms, 100 kHz, range B, −0.675% against −0.600%. These are ``signoff sim`` runs outside CI, one each, on the schematics with the extracted squarer/divider, on the tree of commit 001d8b6 for the gates and of commit 956dcd4 for d_cosim. rms_error's window, 2.4 to 2.8 ms, spans 0.68 beat periods at 50 kHz and 1.36 at 100 kHz, not whole ones, so each pair compares the same beat phase and not the beat's mean; the failing readings above were taken over the same window.
 
 Crossings
 ---------
